@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bitcalm.toml
+STAGE := tools/stage
+
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all setup views extract test pytest signoff pending edges clean
+
+all: setup views extract
+
+setup:
+	@$(STAGE) setup tools/setup.sh
+
+views: setup
+	@$(STAGE) layouts $(PYTHON) -m bitcalm.build --drc
+
+extract: views
+	@$(STAGE) extraction $(SIGNOFF) extract $(CONFIG)
+
+test: all
+	@$(STAGE) pytest $(PYTHON) -m pytest -q
+	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# regenerates the committed edge table from the kit
+edges:
+	$(PYTHON) tools/read_kit_edges.py -o rules/hd_edges.toml
+
+clean:
+	rm -rf build

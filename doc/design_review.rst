@@ -1,0 +1,133 @@
+Design review
+=============
+
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+
+At present the layout generator and bcr_einvp_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 26 17 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Exists
+   * - R1
+     - high
+     - With ``if (shift) q <= {q[14:0], sin}``, Yosys folds each hold mux into ``$_DFFE_PP_``, so the ``$_MUX_`` techmap finds nothing and ``dfflibmap`` maps every register onto the smaller flop. The block then holds no bcr_dffcg_1 or bcr_mux2_1, and ``routed`` fails.
+     - ``dfflegalize -cell $_DFF_P_ 01`` runs first, then the ``$_MUX_`` and ``$_TBUF_`` techmap, then ``dfflibmap -dont_use`` per register module.
+     - The mapping-count test, which fails when a library cell is missing.
+     - Not yet, with the block.
+   * - R2
+     - high
+     - A master built from a TG, an inverter and a feedback TG to the same node has one inversion in its loop, so ``m1`` settles at the trip point when CLK rises. The slave, the gated core and the latch had the same loop.
+     - Every storage loop is an inverter and a clocked inverter, and each output inverter is driven from a named node.
+     - ``signoff`` ``logic`` on every sequential cell at tt and ss.
+     - Not yet, with the flop characterisation, and for bcr_dlatch_1 with the family stage.
+   * - R3
+     - medium
+     - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
+     - A case whose D moves inside the Liberty setup and hold window is excused from both counts and reported as ``window_cases``.
+     - A classifier test on a hand-built waveform with a late pulse inside the window.
+     - Not yet, with the hazard bench.
+   * - R4
+     - medium
+     - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
+     - The generator places plain labels on ``ckg``, ``ckgb``, ``eq`` and ``x``, and every ``[[fault]]`` entry has a ``build`` that regenerates the patched cell.
+     - A test that the ``.mag`` carries the labels, and ``signoff run --only faults``.
+     - Not yet, with the drawn bcr_dffcg_1 and its faults.
+   * - R5
+     - medium
+     - The family block gave bcr_mux2i_1 no role and nothing mapped ``$_NMUX_``, so ``routed`` fails once bcr_mux2i_1 is in the library.
+     - bcr_mux2i_1 is the inverting readback source select, and the techmap maps ``$_NMUX_``.
+     - The mapping-count test over all nine cells.
+     - Not yet, with the family stage.
+   * - R6
+     - high
+     - Nine cells at two corners, with 14-step bisection at every setup and hold point, take about 2,390 core-seconds. That is 20 minutes on two cores against a 15-minute line, and CI reaches about 63 minutes.
+     - Each bisection after the first starts from its neighbour's answer ±32 ps in 6 steps (about 14 minutes for nine cells), and each stage is timed on two cores. S1 reopens this budget.
+     - ``reports/ci_times.md`` from a measured run on this machine and on two cores.
+     - In part. The measured run covers only the stages built so far, because the characterisation stage is not built yet.
+   * - R7
+     - high
+     - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
+     - The energy follows the sign-off's definition and is tried against ``arcs`` on the first flop. If the sign-off cannot judge it, a ``tool:`` row and an own check against a second simulation stand in. No device is resized for it.
+     - ``signoff run --only arcs`` on bcr_dffcg_1.
+     - Not yet, with the flop characterisation.
+   * - R8
+     - medium
+     - 64 steps over 10 ns are 156 ps apart, wider than the whole tt setup of the kit flop (51 to 103 ps). A setup 150 ps too optimistic, or a hazard 50 to 100 ps wide at a CLK edge, can pass unseen.
+     - The fine sweep steps 5 ps across ±300 ps of each CLK edge and across the Liberty window limits, and the bench runs at least 256 cases.
+     - The ``cases`` row of the hazard bench.
+     - Not yet, with the hazard bench.
+   * - R9
+     - medium
+     - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.
+     - The bound is 0.7, which needs CLK wiring under about 0.4 fF, with the arithmetic in the architecture, section Sign-off. Devices are not shrunk for it.
+     - The ``gated_over_kit_a0p1`` figure of the clock-energy bench.
+     - Not yet, with the clock-energy bench.
+   * - R10
+     - medium
+     - The first order of work put about a dozen deliverables into its first step, and two other steps each held far more than three hours of work.
+     - The order has twenty-one steps of one deliverable each, and each ends on named ``signoff run --only`` items or a pytest pass.
+     - The order of work as issues.
+     - Yes.
+   * - R11
+     - high
+     - With ``eq`` tied low the clock is never gated, yet the CLK pin of bcr_dffcg_1 still loads two gates against six for bcr_dfftg_1, so a clock-supply ratio passes max 0.99 with the gating broken.
+     - The binding row is the clock energy ``eclk + epwr``, and a planted fault that ties ``eq`` low must fail it.
+     - The ``[[fault]]`` ``dffcg_eq_low`` on ``spec:clock_energy_gated_vs_tg``.
+     - Not yet, with the clock-energy bench.
+   * - R12
+     - medium
+     - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
+     - A weak keeper inverter drives ``ckg`` from ``ckgb``. A static NOR was rejected because it captures while CLK is low when D returns to Q.
+     - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
+     - Not yet, with the hazard bench and the flop characterisation.
+   * - R13
+     - medium
+     - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
+     - The disable time is the time for Z to move 10% of VDD with 10 kΩ to the opposite rail, tried against ``arcs`` on bcr_einvp_1 before the family cells.
+     - ``signoff run --only arcs`` on bcr_einvp_1.
+     - Not yet, with the first characterisation.
+
+Rules for parts not yet built
+-----------------------------
+
+The second review of the plan found the following cases. Each holds for the plan as written, so the part that it concerns must follow the rule given here when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 32 20
+
+   * - ID
+     - Case
+     - Holds
+     - Rule
+     - Status
+   * - S1
+     - Setup and hold bisection after the first point searches only the neighbour's answer ±32 ps in 6 steps. Neighbours on the 3 by 3 grid (slews 0.01 to 1.5 ns) can differ by far more. When the true value lies outside the window, every trial fails or every trial passes, and the search returns a window edge (232 ps where the setup is 320 ps, 88 ps optimistic). The next point then starts from that wrong value. Hold fails the same way.
+     - yes
+     - Both ends of each warm bracket must be simulated first, and the bracket doubled until one end passes and the other fails. A run that finds no bracket within the search range must fail. The characterisation time budget must be recounted with this search.
+     - Not built yet. Kept open by ``bitcalm:liberty`` and ``bitcalm:arcs``.
+   * - S2
+     - The hazard bench names no D or CLK slew, so fast edges can pass every row while the cell fails inside its Liberty slew range. With Q = 0, D rising while CLK is high and CLK falling at the 1.5 ns Liberty maximum slew, the two series PMOS turn on slowly and ``ckg`` creeps up. The master conducts once ``ckg`` passes the NMOS threshold, while the slave stays open until ``ckg`` trips the ``ckgb`` inverter. If D passes both latches, Q rises on the falling edge. Then ``eq`` goes high, the pull-up is cut and the keeper returns ``ckg`` low, which completes a false capture.
+     - yes
+     - Every hazard group must run at the least and greatest Liberty slews of D and CLK in all four combinations. The CLK low-phase pulse width must be swept through the point where ``ckg`` just switches. Failures count in the existing ``false_edges`` and ``missing_edges`` rows.
+     - Not built yet. Kept open by ``bitcalm:spec:hazard_false_edges``, ``bitcalm:spec:hazard_missing_edges``, ``bitcalm:spec:hazard_cases`` and ``bitcalm:spec:hazard_ckg_glitch``.
+   * - S3
+     - In the family block the bcr_ebufn_1 output drivers, enabled by the registered ``roe``, follow the internal readback bus. If the sixteen bcr_einvp_1 enables also include ``roe``, all sixteen are off while ``roe`` is low. The four internal bus nets then float into the bcr_ebufn_1 input inverters, settle near mid-supply and draw static current whenever readback is off, which is nearly always. Logic simulation still sees ``rdata`` as Z and passes, and the energy rows test single flops only.
+     - yes
+     - In the family stage the bcr_einvp_1 enables must decode the registered ``rsel`` alone, so exactly one driver per internal bit is always on. Only bcr_ebufn_1 may use ``roe``. The block testbench must check that the internal bus is never Z.
+     - Not built yet. Kept open by ``plan:cell:bcr_ebufn_1`` and ``plan:block:cfgreg16_mapping``.
+
+Keeping the table
+-----------------
+
+When a change adds the test or run that covers a finding or a case, it updates that row in the same change.

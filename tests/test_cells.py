@@ -1,0 +1,47 @@
+import pytest
+
+from bitcalm import cells
+from bitcalm.draw import CellLayout
+from bitcalm.library import names
+from bitcalm.mag import Rect
+
+
+def test_every_listed_cell_has_a_layout_module():
+    for name in names():
+        assert cells.draw(name).name == name
+
+
+@pytest.mark.parametrize("name", names())
+def test_pins_hold_a_landing_point(name):
+    layout = cells.draw(name)
+    assert layout.pins
+    for pin, rect in layout.pins.items():
+        assert layout.landing_points(rect), pin
+
+
+def test_einvp_1_landing_points():
+    layout = cells.draw("bcr_einvp_1")
+    points = {pin: layout.landing_points(rect) for pin, rect in layout.pins.items()}
+    assert points == {"TE": [(690, 1530)], "Z": [(1610, 1870)], "A": [(2070, 1190)]}
+    assert layout.width == 2300
+
+
+def test_landing_point_needs_the_whole_mcon():
+    layout = CellLayout("probe", 2, ["A", "VGND", "VNB", "VPB", "VPWR"])
+    assert layout.landing_points(Rect(145, 425, 315, 595)) == [(230, 510)]
+    assert layout.landing_points(Rect(150, 425, 315, 595)) == []
+    assert layout.landing_points(Rect(145, 430, 315, 595)) == []
+
+
+def test_pin_without_landing_point_fails(tmp_path):
+    layout = CellLayout("probe", 2, ["A", "VGND", "VNB", "VPB", "VPWR"])
+    layout.li(150, 400, 320, 600)
+    layout.pin("A", Rect(150, 400, 320, 600), "input")
+    with pytest.raises(ValueError, match="no li1 and met1 track crossing"):
+        layout.write(tmp_path)
+
+
+def test_unlabelled_port_fails(tmp_path):
+    layout = CellLayout("probe", 2, ["A", "VGND", "VNB", "VPB", "VPWR"])
+    with pytest.raises(ValueError, match="without labels"):
+        layout.write(tmp_path)
