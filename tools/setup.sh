@@ -14,7 +14,7 @@ if ((${#missing[@]})); then
 fi
 
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
-    --no-build-isolation -e ".[test]"
+    -e ".[test]"
 
 # the machine image provides the EDA tools and the process kit
 for tool in magic netgen ngspice klayout signoff; do
