@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, and R14 from the review of the one change made to the plan so far. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
 At present the layout generator and bcr_einvp_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
 
@@ -53,7 +53,7 @@ Findings
      - Nine cells at two corners, with 14-step bisection at every setup and hold point, take about 2,390 core-seconds. That is 20 minutes on two cores against a 15-minute line, and CI reaches about 63 minutes.
      - Each bisection after the first starts from its neighbour's answer ±32 ps in 6 steps (about 14 minutes for nine cells), and each stage is timed on two cores. S1 reopens this budget.
      - ``reports/ci_times.md`` from a measured run on this machine and on two cores.
-     - In part. The measured run covers only the stages built so far, because the characterisation stage is not built yet.
+     - In part. The measured run covers only the stages built so far (setup, layouts, extraction, pytest and ``signoff run``), because characterisation and the block are not built yet.
    * - R7
      - high
      - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
@@ -96,6 +96,12 @@ Findings
      - The disable time is the time for Z to move 10% of VDD with 10 kΩ to the opposite rail, tried against ``arcs`` on bcr_einvp_1 before the family cells.
      - ``signoff run --only arcs`` on bcr_einvp_1.
      - Not yet, with the first characterisation.
+   * - R14
+     - medium
+     - With the enable devices next to Z, the two enable gates of bcr_einvp_1, which carry TE and its complement, meet the same Z contact column. The n and p diffusions of the 0.65 and 1.0 um stack leave 0.6 um between them, and two poly routes side by side need 0.66 um, so the cell needs six or seven sites against the kit's five.
+     - The enable devices sit next to the rails and the A devices next to Z, as in the kit's einvp_1. The cell fits five sites. A disabled output then presents the A drains and one middle node (section Stack order of bcr_einvp_1). bcr_ebufn_1 and bcr_mux2i_1 use the same order, unless their own layout review decides otherwise.
+     - The ngspice decks in ``tests/cases/einvp_order``, run from the repository root after ``make``.
+     - Yes. The conditions on characterisation and the datasheet wait for those parts.
 
 Rules for parts not yet built
 -----------------------------
@@ -123,9 +129,45 @@ The second review of the plan found the following cases. Each holds for the plan
      - Not built yet. Kept open by ``bitcalm:spec:hazard_false_edges``, ``bitcalm:spec:hazard_missing_edges``, ``bitcalm:spec:hazard_cases`` and ``bitcalm:spec:hazard_ckg_glitch``.
    * - S3
      - In the family block the bcr_ebufn_1 output drivers, enabled by the registered ``roe``, follow the internal readback bus. If the sixteen bcr_einvp_1 enables also include ``roe``, all sixteen are off while ``roe`` is low. The four internal bus nets then float into the bcr_ebufn_1 input inverters, settle near mid-supply and draw static current whenever readback is off, which is nearly always. Logic simulation still sees ``rdata`` as Z and passes, and the energy rows test single flops only.
-     - yes
+     - yes. ``tests/cases/floating_bus.sp`` (tt, 20 ms) puts four disabled extracted bcr_einvp_1 on one net into a kit inv_1. The net settles at 0.89 V within 1 ms and the supply draws 4.1 uA.
      - In the family stage the bcr_einvp_1 enables must decode the registered ``rsel`` alone, so exactly one driver per internal bit is always on. Only bcr_ebufn_1 may use ``roe``. The block testbench must check that the internal bus is never Z.
      - Not built yet. Kept open by ``plan:cell:bcr_ebufn_1`` and ``plan:block:cfgreg16_mapping``.
+
+Stack order of bcr_einvp_1
+--------------------------
+
+The planned stack put the enable devices next to Z, so that a disabled output would present only their drains. That order does not fit five sites (R14), and the cell is drawn with the enable devices next to the rails. The order was reviewed against the planned one by simulation at tt, 1.8 V, 25 C, with 100 ps input ramps and a 5 fF load, on schematic netlists of both orders and on the extracted cell. The decks are in ``tests/cases/einvp_order``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Planned order
+     - Drawn order, schematic
+     - Drawn order, extracted
+   * - Z capacitance of a disabled driver, full swing, A=0 / A=1 (fF)
+     - 0.99 / 0.99
+     - 2.26 / 2.09
+     - 2.68 / 2.52
+   * - One enabled driver: A to Z fall / rise (ps), energy (fJ)
+     - 71 / 168, 28.4
+     - 60 / 128, 21.4
+     - 63 / 136, 23.0
+   * - Bus bit with three disabled drivers, A=1: fall / rise (ps), energy (fJ)
+     - 88 / 213, 38.1
+     - 77 / 254, 42.3
+     - 88 / 284, 48.3
+   * - TE to Z enable, rise / fall (ps)
+     - 158 / 73
+     - 193 / 80
+     - 215 / 86
+   * - Floating bus left high, all four A inputs toggle: peak, end level (V)
+     - 1.874, no change
+     - 2.144, 1.604
+     - 2.149, 1.617
+
+The drawn order is faster and uses less energy per data edge, because the middle nodes no longer swing with A. It loads a bus about 1.7 fF more per disabled driver and enables about 35 ps later. When the A inputs of disabled drivers switch, a floating output moves by up to about 0.3 V and settles up to 0.23 V away from where it was left. The block has no receiver on ``rdata``, and in the family stage the internal bus is always driven (S3), where the bcr_ebufn_1 input inverter moves less than 9 mV. Two conditions follow for parts not yet built. Characterisation writes the Z capacitance of bcr_einvp_1 as the larger full-swing value over A=0 and A=1. The datasheet states that a floating output can move about 0.3 V when the A inputs of disabled drivers switch.
 
 Keeping the table
 -----------------
