@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all setup views extract test pytest signoff pending edges clean
+.PHONY: all setup views extract test cell edges clean
 
 all: setup views extract
 
@@ -25,6 +25,10 @@ test: all
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# one cell's layout and views, for a planted fault's build
+cell:
+	$(PYTHON) -m bitcalm.build $(CELL)
 
 # regenerates the committed edge table from the kit
 edges:

@@ -87,6 +87,8 @@ class CellLayout:
         return self.mag.rect("poly", x1, y1, x2, y2)
 
     def diff_contacts(self, kind, x, ys):
+        if kind not in DIFF_CONTACT:
+            raise ValueError(f"{self.name}: no diffusion of kind {kind!r}")
         size = self.rules.licon.size
         return [self.mag.rect(DIFF_CONTACT[kind], x, y, x + size, y + size) for y in ys]
 
@@ -96,6 +98,39 @@ class CellLayout:
 
     def li(self, x1, y1, x2, y2):
         return self.mag.rect("locali", x1, y1, x2, y2)
+
+    def contact_column(self, kind, x, ys, across=False):
+        """Diffusion contacts at (x, y) for each y, under one li1 shape that reaches past the
+        end contacts (or past both sides, if across) by the li.5 enclosure."""
+        if not ys:
+            raise ValueError(f"{self.name}: a contact column needs at least one contact")
+        size, end = self.rules.licon.size, self.rules.li1.licon_enclosure_one_direction
+        self.diff_contacts(kind, x, ys)
+        if across:
+            return self.li(x - end, min(ys), x + size + end, max(ys) + size)
+        return self.li(x, min(ys) - end, x + size, max(ys) + size + end)
+
+    def pad(self, x, y):
+        """A poly contact with its lower-left corner at (x, y): poly reaches past it by the
+        licon.8 enclosure sideways and licon.8a up and down, li1 by li.5 up and down."""
+        size = self.rules.licon.size
+        side, end = self.rules.licon.poly_enclosure, self.rules.licon.poly_enclosure_one_direction
+        li_end = self.rules.li1.licon_enclosure_one_direction
+        self.poly_contact(x, y)
+        poly = self.poly(x - side, y - end, x + size + side, y + size + end)
+        li = self.li(x, y - li_end, x + size, y + size + li_end)
+        return poly, li
+
+    def mcon(self, x, y):
+        """An mcon with its lower-left corner at (x, y) and met1 round it by m1.4, and by m1.5
+        sideways."""
+        size = self.rules.mcon.size
+        around, side = self.rules.met1.mcon_enclosure, self.rules.met1.mcon_enclosure_one_direction
+        self.mag.rect("viali", x, y, x + size, y + size)
+        return self.mag.rect("metal1", x - side, y - around, x + size + side, y + size + around)
+
+    def met1(self, x1, y1, x2, y2):
+        return self.mag.rect("metal1", x1, y1, x2, y2)
 
     def port(self, name, layer, rect, use, direction, abutment=False):
         if name not in self.ports:

@@ -1,6 +1,6 @@
-from bitcalm.cells import einvp_1
+from bitcalm.cells import einvp_1, mux2_1
 
-DRAWERS = {einvp_1.NAME: einvp_1.draw}
+DRAWERS = {einvp_1.NAME: einvp_1.draw, mux2_1.NAME: mux2_1.draw}
 
 
 def draw(name, edges=None, rules=None):
