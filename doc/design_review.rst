@@ -3,7 +3,7 @@ Design review
 
 This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, and R14 from the review of the one change made to the plan so far. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1 and bcr_dfftg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -29,7 +29,7 @@ Findings
      - A master built from a TG, an inverter and a feedback TG to the same node has one inversion in its loop, so ``m1`` settles at the trip point when CLK rises. The slave, the gated core and the latch had the same loop.
      - Every storage loop is an inverter and a clocked inverter, and each output inverter is driven from a named node.
      - ``signoff`` ``logic`` on every sequential cell at tt and ss.
-     - Not yet, with the flop characterisation, and for bcr_dlatch_1 with the family stage.
+     - In part. ``logic`` passes on the extracted bcr_dfftg_1 at tt and ss (48 steps each). bcr_dffcg_1 follows with its layout, bcr_dlatch_1 with the family stage.
    * - R3
      - medium
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.

@@ -1,6 +1,6 @@
-from bitcalm.cells import einvp_1, mux2_1
+from bitcalm.cells import dfftg_1, einvp_1, mux2_1
 
-DRAWERS = {einvp_1.NAME: einvp_1.draw, mux2_1.NAME: mux2_1.draw}
+DRAWERS = {module.NAME: module.draw for module in (einvp_1, mux2_1, dfftg_1)}
 
 
 def draw(name, edges=None, rules=None):
