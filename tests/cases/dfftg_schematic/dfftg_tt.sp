@@ -24,129 +24,94 @@ vdh dh 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 1022n 0 1022.1n {vdd} 2030n {vdd} 2030.1n
 xh clkh dh vgnd vgnd vpwr vpwr qh bcr_dfftg_1
 cqh qh 0 5f
 
-.save v(clk) v(d) v(q) i(vclk) v(clkh) v(dh) v(qh) v(xh.s1) v(xh.m1)
-
-* Q sampled 4.45 ns after each rising edge
-.meas tran q00 find v(q) at=9.5n
-.meas tran q01 find v(q) at=19.5n
-.meas tran q02 find v(q) at=29.5n
-.meas tran q03 find v(q) at=39.5n
-.meas tran q04 find v(q) at=49.5n
-.meas tran q05 find v(q) at=59.5n
-.meas tran q06 find v(q) at=69.5n
-.meas tran q07 find v(q) at=79.5n
-.meas tran q08 find v(q) at=89.5n
-.meas tran q09 find v(q) at=99.5n
-.meas tran q10 find v(q) at=109.5n
-.meas tran q11 find v(q) at=119.5n
-.meas tran q12 find v(q) at=129.5n
-.meas tran q13 find v(q) at=139.5n
-.meas tran q14 find v(q) at=149.5n
-.meas tran q15 find v(q) at=159.5n
-.meas tran q16 find v(q) at=169.5n
-.meas tran q17 find v(q) at=179.5n
-.meas tran q18 find v(q) at=189.5n
-.meas tran q19 find v(q) at=199.5n
-
-* clock-to-Q at edge 6 (Q rises) and edge 9 (Q falls)
-.meas tran tcq_rise trig v(clk) val={vdd/2} td=64n rise=1 targ v(q) val={vdd/2} td=64n rise=1
-.meas tran tcq_fall trig v(clk) val={vdd/2} td=94n rise=1 targ v(q) val={vdd/2} td=94n fall=1
-
-* CLK charge over edge 7 (Q steady) and edge 6 (Q rises)
-.meas tran qclk_steady integ i(vclk) from=74.8n to=77n
-.meas tran qclk_toggle integ i(vclk) from=64.8n to=67n
-
-* Q level at the start of each hold and its full range through the hold
-.meas tran qh_lo1 find v(qh) at=11n
-.meas tran qh_lo1_max max v(qh) from=11n to=1015n
-.meas tran qh_lo1_min min v(qh) from=11n to=1015n
-.meas tran qh_lo0 find v(qh) at=1021n
-.meas tran qh_lo0_max max v(qh) from=1021n to=2025n
-.meas tran qh_lo0_min min v(qh) from=1021n to=2025n
-.meas tran qh_hi1 find v(qh) at=2027n
-.meas tran qh_hi1_max max v(qh) from=2027n to=3030n
-.meas tran qh_hi1_min min v(qh) from=2027n to=3030n
-.meas tran qh_hi0 find v(qh) at=3037n
-.meas tran qh_hi0_max max v(qh) from=3037n to=4040n
-.meas tran qh_hi0_min min v(qh) from=3037n to=4040n
-.meas tran qh_end find v(qh) at=4055n
-.meas tran s1_lo1_min min v(xh.s1) from=11n to=1015n
-.meas tran s1_lo0_max max v(xh.s1) from=1021n to=2025n
-.meas tran m1_hi1_max max v(xh.m1) from=2027n to=3025n
-.meas tran m1_hi0_min min v(xh.m1) from=3037n to=4035n
+.csparam vdd={vdd}
 
 .control
 set num_threads=1
-tran 10p 4060n
+let half = vdd/2
+let tenth = vdd/10
 
-let vdd = 1.8
+* capture, sampled 4.45 ns after each rising edge
+tran 10p 205n
 compose expect values 1 0 1 1 0 0 1 1 1 0 1 0 0 0 1 0 1 1 0 1
-let qs = vector(20)
-let qs[0] = q00
-let qs[1] = q01
-let qs[2] = q02
-let qs[3] = q03
-let qs[4] = q04
-let qs[5] = q05
-let qs[6] = q06
-let qs[7] = q07
-let qs[8] = q08
-let qs[9] = q09
-let qs[10] = q10
-let qs[11] = q11
-let qs[12] = q12
-let qs[13] = q13
-let qs[14] = q14
-let qs[15] = q15
-let qs[16] = q16
-let qs[17] = q17
-let qs[18] = q18
-let qs[19] = q19
-let cap_pass = 0
+let capture_pass = 0
 let k = 0
 while k < 20
-  let got = qs[k] gt vdd/2
+  let t = 9.5e-9 + k*10e-9
+  meas tran q$&k find v(q) at=$&t
+  let got = q$&k gt half
   if got eq expect[k]
-    let cap_pass = cap_pass + 1
+    let capture_pass = capture_pass + 1
   else
     echo "capture FAIL at edge $&k"
   end
   let k = k + 1
 end
-echo "capture pass = $&cap_pass of 20"
+echo "capture pass = $&capture_pass of 20"
 
-let hold_pass = 0
-let move = qh_lo1_max - qh_lo1_min
-echo "hold low after 1: Q = $&qh_lo1 moved = $&move"
-if qh_lo1 gt vdd/2 and move lt 0.1*vdd
-  let hold_pass = hold_pass + 1
-end
-let move = qh_lo0_max - qh_lo0_min
-echo "hold low after 0: Q = $&qh_lo0 moved = $&move"
-if qh_lo0 lt vdd/2 and move lt 0.1*vdd
-  let hold_pass = hold_pass + 1
-end
-let move = qh_hi1_max - qh_hi1_min
-echo "hold high after 1: Q = $&qh_hi1 moved = $&move"
-if qh_hi1 gt vdd/2 and move lt 0.1*vdd
-  let hold_pass = hold_pass + 1
-end
-let move = qh_hi0_max - qh_hi0_min
-echo "hold high after 0: Q = $&qh_hi0 moved = $&move"
-if qh_hi0 lt vdd/2 and move lt 0.1*vdd
-  let hold_pass = hold_pass + 1
-end
-if qh_end gt vdd/2
-  let hold_pass = hold_pass + 1
-end
-echo "capture after holds: Q = $&qh_end"
-echo "hold pass = $&hold_pass of 5"
-
+* clock-to-Q at edge 6 (Q rises) and edge 9 (Q falls)
+meas tran tcq_rise trig v(clk) val=$&half td=64n rise=1 targ v(q) val=$&half td=64n rise=1
+meas tran tcq_fall trig v(clk) val=$&half td=94n rise=1 targ v(q) val=$&half td=94n fall=1
 let tcq_rise_ps = tcq_rise*1e12
 let tcq_fall_ps = tcq_fall*1e12
 echo "clock-to-Q rise_ps = $&tcq_rise_ps fall_ps = $&tcq_fall_ps"
+
+* CLK charge over edge 7 (Q steady) and edge 6 (Q rises)
+meas tran qclk_steady integ i(vclk) from=74.8n to=77n
+meas tran qclk_toggle integ i(vclk) from=64.8n to=67n
 let cclk_steady = -qclk_steady/vdd*1e15
 let cclk_toggle = -qclk_toggle/vdd*1e15
 echo "CLK load Q_steady_fF = $&cclk_steady Q_toggle_fF = $&cclk_toggle"
+
+* holds, with Q range over each
+tran 200p 4060n
+let hold_pass = 0
+
+meas tran qh_lo1 find v(qh) at=11n
+meas tran qh_lo1_max max v(qh) from=11n to=1015n
+meas tran qh_lo1_min min v(qh) from=11n to=1015n
+meas tran s1_lo1_min min v(xh.s1) from=11n to=1015n
+let move = qh_lo1_max - qh_lo1_min
+echo "hold low after 1: Q = $&qh_lo1 moved = $&move"
+if qh_lo1 gt half and move lt tenth
+  let hold_pass = hold_pass + 1
+end
+
+meas tran qh_lo0 find v(qh) at=1021n
+meas tran qh_lo0_max max v(qh) from=1021n to=2025n
+meas tran qh_lo0_min min v(qh) from=1021n to=2025n
+meas tran s1_lo0_max max v(xh.s1) from=1021n to=2025n
+let move = qh_lo0_max - qh_lo0_min
+echo "hold low after 0: Q = $&qh_lo0 moved = $&move"
+if qh_lo0 lt half and move lt tenth
+  let hold_pass = hold_pass + 1
+end
+
+meas tran qh_hi1 find v(qh) at=2027n
+meas tran qh_hi1_max max v(qh) from=2027n to=3025n
+meas tran qh_hi1_min min v(qh) from=2027n to=3025n
+meas tran m1_hi1_max max v(xh.m1) from=2027n to=3025n
+let move = qh_hi1_max - qh_hi1_min
+echo "hold high after 1: Q = $&qh_hi1 moved = $&move"
+if qh_hi1 gt half and move lt tenth
+  let hold_pass = hold_pass + 1
+end
+
+meas tran qh_hi0 find v(qh) at=3037n
+meas tran qh_hi0_max max v(qh) from=3037n to=4035n
+meas tran qh_hi0_min min v(qh) from=3037n to=4035n
+meas tran m1_hi0_min min v(xh.m1) from=3037n to=4035n
+let move = qh_hi0_max - qh_hi0_min
+echo "hold high after 0: Q = $&qh_hi0 moved = $&move"
+if qh_hi0 lt half and move lt tenth
+  let hold_pass = hold_pass + 1
+end
+
+meas tran qh_end find v(qh) at=4055n
+echo "capture after holds: Q = $&qh_end"
+if qh_end gt half
+  let hold_pass = hold_pass + 1
+end
+echo "hold pass = $&hold_pass of 5"
 .endc
 .end
