@@ -1,25 +1,28 @@
 * bcr_dffcg_1: rising-edge D flip-flop whose internal clock runs only while D differs from Q
 .SUBCKT bcr_dffcg_1 CLK D VGND VNB VPB VPWR Q
-* comparator: eq = !((D & s2) | (db & s1)), high while D equals Q (Q follows s1)
-MNDB db D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MPDB db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MNE1 eq D ne1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MNE2 ne1 s2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MNE3 eq db ne2 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MNE4 ne2 s1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MPE1 pe D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MPE2 pe s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MPE3 eq db pe VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MPE4 eq s1 pe VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+* comparator: eq = !((D | Q) & n) with n = !(D & Q), high while D equals Q
+MNN1 xn D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNN2 n Q xn VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MPN1 n D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MPN2 n Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MNO1 nmid D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNO2 nmid Q VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNO3 eq n nmid VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MPO1 po D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MPO2 eq Q po VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MPO3 eq n VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 * clock gate: ckg low while CLK is high, pulled high while CLK is low only when eq is low
 MNG ckg CLK VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 MPG x CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MPQ ckg eq x VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-* gated clock buffer and weak keeper
+MPE ckg eq x VPB sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
+* gated clock buffer and weak keeper: short switches on ckgb in series with long devices
+* whose gates are tied to the opposite rails, so that the keeper loads ckgb lightly
 MNB ckgb ckg VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MPB ckgb ckg VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MNK ckg ckgb VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-MPK ckg ckgb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.0
+MNK ckg ckgb kn VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNL kn VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=2.5
+MPK ckg ckgb kp VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MPL kp VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2.5
 * input inverter
 MND d1 D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MPD d1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

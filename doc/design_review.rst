@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, and R14 from the review of the one change made to the plan so far. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, and R14 and R15 from the reviews of the two changes made to the plan so far. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1 and bcr_dfftg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -29,7 +29,7 @@ Findings
      - A master built from a TG, an inverter and a feedback TG to the same node has one inversion in its loop, so ``m1`` settles at the trip point when CLK rises. The slave, the gated core and the latch had the same loop.
      - Every storage loop is an inverter and a clocked inverter, and each output inverter is driven from a named node.
      - ``signoff`` ``logic`` on every sequential cell at tt and ss.
-     - In part. ``logic`` passes on the extracted bcr_dfftg_1 at tt and ss (48 steps each). bcr_dffcg_1 follows with its layout, bcr_dlatch_1 with the family stage.
+     - In part. ``logic`` passes on the extracted bcr_dfftg_1 and bcr_dffcg_1 at tt and ss (48 steps each). bcr_dlatch_1 follows with the family stage.
    * - R3
      - medium
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
@@ -41,7 +41,7 @@ Findings
      - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
      - The generator places plain labels on ``ckg``, ``ckgb``, ``eq`` and ``x``, and every ``[[fault]]`` entry has a ``build`` that regenerates the patched cell.
      - A test that the ``.mag`` carries the labels, and ``signoff run --only faults``.
-     - Not yet, with the drawn bcr_dffcg_1 and its faults.
+     - In part. ``test_dffcg_1_carries_plain_labels_on_its_inner_clock_nets`` checks the four labels in the generated ``.mag``, and ``signoff run --only faults`` rebuilds and rejects the ckg contact fault through its ``build``. The cut-Q fault that probes ``ckg`` comes with the hazard bench.
    * - R5
      - medium
      - The family block gave bcr_mux2i_1 no role and nothing mapped ``$_NMUX_``, so ``routed`` fails once bcr_mux2i_1 is in the library.
@@ -89,7 +89,7 @@ Findings
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
      - A weak keeper inverter drives ``ckg`` from ``ckgb``. A static NOR was rejected because it captures while CLK is low when D returns to Q.
      - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
-     - Not yet, with the hazard bench and the flop characterisation.
+     - In part. The keeper is drawn (0.42 by 2.5 um, both devices), and ``logic`` passes on the extracted cell at tt and ss. The stopped-clock and power-up cases wait for the hazard bench.
    * - R13
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
@@ -102,6 +102,12 @@ Findings
      - The enable devices sit next to the rails and the A devices next to Z, as in the kit's einvp_1. The cell fits five sites. A disabled output then presents the A drains and one middle node (section Stack order of bcr_einvp_1). bcr_ebufn_1 and bcr_mux2i_1 use the same order, unless their own layout review decides otherwise.
      - The ngspice decks in ``tests/cases/einvp_order``, run from the repository root after ``make``.
      - Yes. The conditions on characterisation and the datasheet wait for those parts.
+   * - R15
+     - high
+     - The planned bcr_dffcg_1, with a 0.42 um ``eq`` PMOS and a 1.0 um keeper inverter, never captures: the keeper NMOS holds ``ckg`` near 0.3 V at tt and ss against the two series PMOS. A keeper long enough to lose (2.5 um) puts 2.1 um² of gate on ``ckgb``, which then lags ``ckg`` by 0.7 to 0.86 ns on the extracted cell at ss, sets a 2.4 ns setup, and leaves a full Q pulse inside the hold window.
+     - The ``eq`` PMOS is 0.84 um. The keeper is split: 0.42 by 0.15 um switches on ``ckgb`` in series with 0.42 by 2.5 um devices whose gates are tied to the opposite rails. The comparator takes Q (a NAND2 and an OAI21) instead of ``s1`` and ``s2``. Section Clock gate of bcr_dffcg_1 gives the review and its conditions.
+     - ``logic`` on the extracted cell at tt and ss, and the decks in ``tests/cases/dffcg_review`` on the extracted cell, run from the repository root after ``make``.
+     - Yes. The conditions on the hazard bench wait for it.
 
 Rules for parts not yet built
 -----------------------------
@@ -168,6 +174,52 @@ The planned stack put the enable devices next to Z, so that a disabled output wo
      - 2.149, 1.617
 
 The drawn order is faster and uses less energy per data edge, because the middle nodes no longer swing with A. It loads a bus about 1.7 fF more per disabled driver and enables about 35 ps later. When the A inputs of disabled drivers switch, a floating output moves by up to about 0.3 V and settles up to 0.23 V away from where it was left. The block has no receiver on ``rdata``, and in the family stage the internal bus is always driven (S3), where the bcr_ebufn_1 input inverter moves less than 9 mV. Two conditions follow for parts not yet built. Characterisation writes the Z capacitance of bcr_einvp_1 as the larger full-swing value over A=0 and A=1. The datasheet states that a floating output can move about 0.3 V when the A inputs of disabled drivers switch.
+
+Clock gate of bcr_dffcg_1
+-------------------------
+
+The drawn bcr_dffcg_1 departs from the plan in three ways (R15). Its comparator takes Q through a NAND2 and an OAI21 instead of an XNOR of D with ``s1`` and ``s2``, so that one wire runs back from the output and no storage node carries the comparator's load. Its ``eq`` PMOS is 0.84 um, while the CLK PMOS stays 0.42 um and the CLK NMOS 0.36 um, so that the CLK pin still loads two small gates. Its keeper is split, as described in R15. One reviewer, given the requirements, the plan and the drawn netlist, simulated the change in ngspice (``reports/dffcg_review.md``, decks in ``tests/cases/dffcg_review``). The reviewer accepted the comparator and the 0.84 um PMOS, and accepted the 2.5 um keeper only with its gates off ``ckgb``. The split keeper was then drawn and the cases were run again on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity, extracted cell, 5 fF on Q
+     - Keeper inverter, ss
+     - Split keeper, ss
+     - Split keeper, tt
+   * - D edge to ``ckg`` at VDD/2, D falling / rising
+     - 1250 / 1086 ps
+     - 1163 / 973 ps
+     - 804 / 705 ps
+   * - ``ckg`` to ``ckgb``, rising / falling
+     - 700 / 858 ps
+     - 332 / 379 ps
+     - 187 / 158 ps
+   * - CLK to Q, Q rising / falling
+     - 776 / 1526 ps
+     - 767 / 1039 ps
+     - 440 / 568 ps
+   * - Setup, D rising / falling (100 ps steps)
+     - 1.7 to 1.8 / 2.2 to 2.4 ns
+     - 1.4 to 1.5 / 1.6 to 1.7 ns
+     - 0.8 to 0.9 / 1.0 to 1.1 ns
+   * - Hold, D falling back (10 ps steps)
+     - about 300 ps, with a full Q pulse
+     - 100 to 150 ps, no pulse
+     - 10 to 20 ps, no pulse
+
+The decks are ``accept_extracted_*.sp``, ``setup_extracted_*.sp`` and ``dreturn_extracted_*.sp``. The rise of ``ckg`` is still about 1 ns at ss, twice the schematic figure, because it runs through the two series PMOS and ``ckg`` carries 5.6 fF of wiring. So setup at tt is 0.8 to 1.1 ns on the extracted cell, against 60 to 140 ps on the schematic of bcr_dfftg_1 (``reports/dfftg_schematic.md``). The CLK wiring of the extracted cell is 0.41 fF in total, at the about 0.4 fF that the clock-supply stretch row needs. It was summed over the coupling capacitors on CLK in ``build/extracted/bcr_dffcg_1.spice``.
+
+The comparator on Q brings two costs, both of energy only. With 50 fF on Q and a CLK high phase under about 1.2 ns, the stale Q raises ``ckg`` in the low phase after a capture, at up to 28 fJ. Disturbances on the routed Q net do the same. In both cases the master opens onto a D that equals the stored value, and no run made a wrong capture. D edges move Q by up to about 60 mV through the comparator.
+
+The keeper's margin falls with temperature (``reports/dffcg_keeper.md``). At ss the worst net current that raises ``ckg`` is 7.2 uA at 100 C, 3.3 uA at 0 C and 0.1 uA at −40 C. No corner of the library goes below 25 C at ss, so no sign-off run sees this. The margin at −40 C is a known weakness of the drawn sizes. A keeper that does not fight the gate (its NMOS in series with one on ``eq``, its PMOS sourced from ``x``) held its margin down to −40 C in a trial run. It changes the topology and has not been through the hazard cases.
+
+Conditions for parts not yet built:
+
+- The hazard bench treats the low phase after power-up and before the first CLK rising edge as not gated, because ``ckg`` can settle at VPWR there with the master open. It counts the cycle after a capture as gated only once Q has settled, or it states the Q load and CLK high phase at which ``ckg_glitch_pct`` is taken.
+- The cut-Q fault cuts the Q wire into the comparator.
+- Characterisation writes the minimum CLK high pulse at the largest grid load, where the spurious ``ckg`` rise shows.
 
 Keeping the table
 -----------------

@@ -45,3 +45,24 @@ def test_unlabelled_port_fails(tmp_path):
     layout = CellLayout("probe", 2, ["A", "VGND", "VNB", "VPB", "VPWR"])
     with pytest.raises(ValueError, match="without labels"):
         layout.write(tmp_path)
+
+
+def plain_labels(text):
+    """Names of the labels in .mag text that carry no port line after them."""
+    lines = text.splitlines()
+    return {line.split()[-1] for line, after in zip(lines, lines[1:] + [""])
+            if line.startswith("rlabel ") and not after.startswith("port ")}
+
+
+def test_dffcg_1_carries_plain_labels_on_its_inner_clock_nets(tmp_path):
+    path = cells.draw("bcr_dffcg_1").write(tmp_path)
+    labels = plain_labels(path.read_text())
+    assert {"ckg", "ckgb", "eq", "x"} <= labels
+    assert not {"CLK", "D", "Q"} & labels
+
+
+def test_plain_labels_skips_ports():
+    text = "rlabel locali s 0 0 1 1 0 ckg\nrlabel locali s 0 0 1 1 0 D\nport 2 nsew signal input\n"
+    assert plain_labels(text) == {"ckg"}
+    assert plain_labels(text.replace("ckg", "eq")) == {"eq"}
+    assert plain_labels("") == set()

@@ -73,3 +73,11 @@ def test_mcon_encloses_by_the_met1_rules(cell):
 def test_off_grid_placement_fails(cell, call):
     with pytest.raises(MagError, match="grid"):
         call(cell)
+
+
+def test_gate_takes_the_poly_width_unless_a_length_is_given(cell):
+    assert (cell.gate("n", 400, 235, 655).x2, cell.gate("p", 400, 2065, 2485).x2) == (550, 550)
+    long = cell.gate("n", 400, 235, 655, 2500)
+    assert (long.x1, long.x2, long.y1, long.y2) == (400, 2900, 235, 655)
+    with pytest.raises(MagError):
+        cell.gate("n", 400, 235, 655, 2502)

@@ -80,8 +80,9 @@ class CellLayout:
     def diff(self, kind, x1, y1, x2, y2):
         return self.mag.rect(DIFF[kind], x1, y1, x2, y2)
 
-    def gate(self, kind, x, y1, y2):
-        return self.mag.rect(GATE[kind], x, y1, x + self.rules.poly.width, y2)
+    def gate(self, kind, x, y1, y2, length=None):
+        """A transistor gate from x, of the minimum length unless length is given."""
+        return self.mag.rect(GATE[kind], x, y1, x + (length or self.rules.poly.width), y2)
 
     def poly(self, x1, y1, x2, y2):
         return self.mag.rect("poly", x1, y1, x2, y2)
@@ -142,8 +143,9 @@ class CellLayout:
         self.pins[name] = rect
         self.port(name, "locali", rect, "signal", direction)
 
-    def tag(self, name, rect):
-        self.mag.label(name, "locali", rect)
+    def tag(self, name, rect, layer="locali"):
+        """A plain label, not a port, so that benches can probe an inner net."""
+        self.mag.label(name, layer, rect)
 
     def landing_points(self, rect):
         """Track crossings at which an mcon centred on the point lies wholly inside rect."""

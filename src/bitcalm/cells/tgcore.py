@@ -29,14 +29,17 @@ class Core:
     phase_high: int
     n_pad: int
     p_pad: int
+    tgs_pad: int
+    fbsc_pad: int
 
 
-def draw(cell):
+def draw(cell, x0=0):
     """Draws input inverter, master, slave and their inverters, from the left edge to s2.
 
-    The clocked gates are wired to three met1 tracks: the phase that the n half of the master
-    gate takes (CLKB in bcr_dfftg_1) runs below and above the other phase, so that each clocked
-    gate reaches both without its two risers meeting. The caller draws those tracks' sources."""
+    The core starts x0 from the cell's left edge. The clocked gates are wired to three met1
+    tracks: the phase that the n half of the master gate takes (CLKB in bcr_dfftg_1) runs below
+    and above the other phase, so that each clocked gate reaches both without its two risers
+    meeting. The caller draws the tracks and their sources."""
     r = cell.rules
     h = cell.height
     gate_l = r.poly.width
@@ -69,7 +72,7 @@ def draw(cell):
 
     # columns, left to right:
     #   vgnd D d1 TGm m1 FBm(clk, m2) vgnd INVm m2 TGs s1 FBs(clk, s2) vgnd INVs s2
-    left = gap // 2
+    left = x0 + gap // 2
     vgnd1 = left + enc
     d_gate = vgnd1 + cut + to_gate
     d1 = d_gate + gate_l + to_gate
@@ -141,10 +144,11 @@ def draw(cell):
 
     offset = (cut - gate_l) // 2
     fbmc_pad = fbmc + gate_l - pad_side - cut
+    fbsc_pad = fbsc + gate_l - pad_side - cut
     clocked(tgm, tgm - offset, phase_low, phase_mid)
     clocked(fbmc, fbmc_pad, phase_mid, phase_high)
     clocked(tgs, tgs - offset, phase_mid, phase_high)
-    clocked(fbsc, fbsc + gate_l - pad_side - cut, phase_low, phase_mid)
+    clocked(fbsc, fbsc_pad, phase_low, phase_mid)
 
     # data gates: m2 and s2 come from the right in li1 under the pads of m1 and s1, which
     # arrive on the data track
@@ -163,12 +167,13 @@ def draw(cell):
     half = r.mcon.size // 2
     poly, _ = cell.pad(vgnd1, d_y)
     cell.poly(poly.x1, poly.y1, d_gate + gate_l, poly.y2)
-    d_pin = cell.li(cell.li1_tracks()[0] - half, d_y, vgnd1 + cut, d_y + cut)
+    landing = max(x for x in cell.li1_tracks() if x + half <= vgnd1 + cut)
+    d_pin = cell.li(landing - half, d_y, vgnd1 + cut, d_y + cut)
     cell.pin("D", d_pin, "input")
 
     return Core(n_bottom, n_small, n_clocked, n_tall, p_top, p_small, p_tall, low, high, n_cut,
                 p_cut, left, vgnd1, s2, chain_end, tgm - offset, fbmc_pad, phase_low, phase_mid,
-                data, phase_high, n_pad, p_pad)
+                data, phase_high, n_pad, p_pad, tgs - offset, fbsc_pad)
 
 
 def strap(cell, x, n_cut, p_cut):

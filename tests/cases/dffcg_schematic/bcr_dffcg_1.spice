@@ -1,7 +1,8 @@
-* bcr_dffcg_1 from cdl/bcr_dffcg_1.cdl, W/L in um (the kit models set scale=1u)
+* bcr_dffcg_1 as first planned: comparator on D, s1 and s2, a 0.42 um eq PMOS and a keeper inverter.
+* The drawn cell differs (see the design review, row R15). W/L in um (the kit models set scale=1u).
 * no junction areas are given in the cdl, so drain and source junctions carry no capacitance
-* lk is the keeper length, the cdl value by default
-.subckt bcr_dffcg_1 CLK D VGND VNB VPB VPWR Q lk=1.0
+* lk is the keeper length; the study's pick was 3.0 (the first plan had 1.0)
+.subckt bcr_dffcg_1 CLK D VGND VNB VPB VPWR Q lk=3.0
 
 * comparator
 xmndb db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -16,7 +17,7 @@ xmpe3 eq db pe VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xmpe4 eq s1 pe VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * clock gate
-* the cdl names both this device and the output PMOS MPQ, so this one is renamed
+* the eq PMOS, named apart from the output PMOS
 xmng ckg CLK VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 xmpg x CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xmpeq ckg eq x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -26,12 +26,13 @@ The machine must provide Magic, Netgen, ngspice, KLayout, the sky130A process ki
 | bcr_einvp_1 | Z = !A while TE is high, else high impedance | 5 | einvp_1 (5 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
 | bcr_mux2_1 | X = S ? A1 : A0 | 10 | mux2_1 (9 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
 | bcr_dfftg_1 | Q takes D at each rising edge of CLK | 16 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
+| bcr_dffcg_1 | as bcr_dfftg_1; the inner clock runs only while D differs from Q | 34 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
 
-The remaining cells of the library (bcr_dffcg_1 and the family cells) are listed in `signoff/pending` until they are drawn.
+The family cells are listed in `signoff/pending` until they are drawn. bcr_dffcg_1 is twice the kit flop's width: its comparator takes about 8 sites and its clock gate, with the 2.5 um keeper devices, about 12.
 
 ## Layout conventions
 
-Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
+Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. bcr_dffcg_1 runs the same core on `ckg` and `ckgb`, and adds a fifth track under them that carries Q back to the comparator; D crosses the clock gate on the latch-node track. `ckg` reaches the gates it drives through a single mcon on its drain strap. The inner nets `ckg`, `ckgb`, `eq` and `x` carry plain labels, so that benches can probe them. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
 
 ## Repository
 
