@@ -89,7 +89,7 @@ Findings
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
      - A weak keeper inverter drives ``ckg`` from ``ckgb``. A static NOR was rejected because it captures while CLK is low when D returns to Q.
      - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
-     - In part. The keeper is drawn (0.42 by 2.5 um, both devices), and ``logic`` passes on the extracted cell at tt and ss. The stopped-clock and power-up cases wait for the hazard bench.
+     - In part. The keeper is drawn, split as R15 describes, and ``logic`` passes on the extracted cell at tt and ss. The review decks ``powerup_*.sp`` ran the stopped-clock and power-up cases on the schematic with the keeper inverter that came before, not on the drawn keeper. The hazard bench's cases wait for it.
    * - R13
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
