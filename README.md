@@ -38,7 +38,7 @@ Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows 
 
 | Path | Contents |
 |---|---|
-| `src/bitcalm` | rule tables, `.mag` writer, drawing primitives, cell layouts, Magic driver |
+| `src/bitcalm` | rule tables, `.mag` writer, drawing primitives, cell layouts, Magic driver, ngspice runner |
 | `magic` | Magic Tcl batch scripts |
 | `rules` | the kit's edge table (generated) and the design-rule table |
 | `cdl`, `verilog`, `lef` | schematics, functional models, committed LEF views |
