@@ -71,7 +71,7 @@ Findings
      - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.
      - The bound is 0.7, which needs CLK wiring under about 0.4 fF, with the arithmetic in the architecture, section Sign-off. Devices are not shrunk for it.
      - The ``gated_over_kit_a0p1`` figure of the clock-energy bench.
-     - Not yet, with the clock-energy bench.
+     - Not yet, with the clock-energy bench. The drawn bcr_dffcg_1 has 0.41 fF of CLK wiring, the sum of the coupling capacitors on CLK in its extracted netlist, and its CLK pin is the poly pad alone.
    * - R10
      - medium
      - The first order of work put about a dozen deliverables into its first step, and two other steps each held far more than three hours of work.
