@@ -104,7 +104,10 @@ def draw(edges=None, rules=None):
     nb, ns, nc, p_top, ps = core.n_bottom, core.n_small, core.n_clocked, core.p_top, core.p_small
     low, high, n_cut, p_cut = core.low, core.high, core.n_cut, core.p_cut
     p_eq = p_top - EQ_W
-    t_q, t_low, t_mid, t_data, t_high = 425, core.phase_low, core.phase_mid, core.data, core.phase_high
+    t_low, t_mid, t_data, t_high = core.phase_low, core.phase_mid, core.data, core.phase_high
+    # Q runs one track pitch below the lowest clock track, clear of the VGND rail
+    t_q = t_low - (t_data - t_mid)
+    assert t_q - m1_end >= cell.edges.rail_width // 2 + r.met1.spacing
 
     # comparator diffusion and gates
     cell.diff("n", left, nb, x_end, ns)
@@ -205,8 +208,8 @@ def draw(edges=None, rules=None):
     cell.li(vgnd_tie, 0, vgnd_tie + cut, tie_p.y2)
     tgcore.rails(cell, rail1, n_cut, p_cut)
     tgcore.rails(cell, rail2, n_cut, p_cut)
-    ckg_strap = tgcore.strap(cell, ckg, n_cut, p_cut)
-    ckgb_strap = tgcore.strap(cell, ckgb, n_cut, p_cut)
+    tgcore.strap(cell, ckg, n_cut, p_cut)
+    tgcore.strap(cell, ckgb, n_cut, p_cut)
     cell.tag("ckg", (ckg, 1000, ckg + cut, 1100))
     cell.tag("ckgb", (ckgb, 1000, ckgb + cut, 1100))
 
@@ -224,11 +227,11 @@ def draw(edges=None, rules=None):
     cell.pad(k_pad, t_mid)
     k_link = cell.mcon(k_pad, t_mid)
     cell.mcon(ckgb, t_mid)
-    i_poly, _ = cell.pad(i_pad, core.n_pad + (ns - nc))
+    cell.pad(i_pad, core.n_pad + (ns - nc))
     cell.mcon(i_pad, t_low)
 
-    # ckg reaches every gate it drives through this one contact: the drains below it, the
-    # bridge over the keeper and the gates on both ckg tracks above it.
+    # This one contact joins the ckg drains on the strap below it to every gate that ckg
+    # drives: the high track, and through the bridge over the keeper the low track and I.
     cell.mcon(ckg, t_high)
     cell.li(bridge, t_low, bridge + cut, t_high + cut)
     bridge_low = cell.mcon(bridge, t_low)
@@ -242,7 +245,7 @@ def draw(edges=None, rules=None):
 
     # D from the core's input pad back to the comparator
     cell.li(vgnd1, t_data - li_end, vgnd1 + cut, t_data + cut + li_end)
-    cell.li(vgnd1, 1105, vgnd1 + cut, t_data)
+    cell.li(vgnd1, cell.pins["D"].y1, vgnd1 + cut, t_data)
     d_from = cell.mcon(vgnd1, t_data)
     cell.met1(d_to.x1, d_to.y1, d_from.x2, d_from.y2)
 
