@@ -26,11 +26,7 @@ def draw(edges=None, rules=None):
     assert right + core.left <= cell.width
     cell.diff("n", vgnd5 - enc, core.n_bottom, right, core.n_small)
     cell.diff("p", vgnd5 - enc, core.p_small, right, core.p_top)
-    cell.gate("n", clk_gate, core.n_bottom, core.n_small)
-    cell.poly(clk_gate, core.low, clk_gate + gate_l, core.n_bottom)
-    cell.gate("p", clk_gate, core.p_small, core.p_top)
-    cell.poly(clk_gate, core.p_top, clk_gate + gate_l, core.high)
-    cell.poly(clk_gate, core.n_small, clk_gate + gate_l, core.p_small)
+    tgcore.gate_column(cell, core, clk_gate, core.n_small, core.p_small)
     tgcore.rails(cell, vgnd5, core.n_cut, core.p_cut)
     tgcore.strap(cell, clkb, core.n_cut, core.p_cut)
     cell.tag("clkb", (clkb, 1000, clkb + cut, 1100))

@@ -184,6 +184,17 @@ def strap(cell, x, n_cut, p_cut):
     return cell.li(x, n_cut - li_end, x + cut, p_cut + cut + li_end)
 
 
+def gate_column(cell, core, x, n_top, p_bottom):
+    """A gate at x across the n row (up to n_top) and the p row (from p_bottom), with its poly
+    past both rows and joined between them."""
+    gate_l = cell.rules.poly.width
+    cell.gate("n", x, core.n_bottom, n_top)
+    cell.poly(x, core.low, x + gate_l, core.n_bottom)
+    cell.gate("p", x, p_bottom, core.p_top)
+    cell.poly(x, core.p_top, x + gate_l, core.high)
+    cell.poly(x, n_top, x + gate_l, p_bottom)
+
+
 def rails(cell, x, n_cut, p_cut):
     """Contacts on the n and p rows at x, tied to VGND and VPWR."""
     cut = cell.rules.licon.size
@@ -205,11 +216,7 @@ def output(cell, core, vgnd):
 
     cell.diff("n", vgnd - enc, core.n_bottom, q_end, core.n_tall)
     cell.diff("p", vgnd - enc, core.p_tall, q_end, core.p_top)
-    cell.gate("n", q_gate, core.n_bottom, core.n_tall)
-    cell.poly(q_gate, core.low, q_gate + gate_l, core.n_bottom)
-    cell.gate("p", q_gate, core.p_tall, core.p_top)
-    cell.poly(q_gate, core.p_top, q_gate + gate_l, core.high)
-    cell.poly(q_gate, core.n_tall, q_gate + gate_l, core.p_tall)
+    gate_column(cell, core, q_gate, core.n_tall, core.p_tall)
     rails(cell, vgnd, core.n_cut, core.p_cut)
 
     pitch = cut + r.licon.spacing
