@@ -2,6 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bitcalm.toml
 STAGE := tools/stage
+# kit cells that the studies simulate beside the library's, extracted the same way
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
@@ -18,7 +20,7 @@ views: setup
 	@$(STAGE) layouts $(PYTHON) -m bitcalm.build --drc
 
 extract: views
-	@$(STAGE) extraction $(SIGNOFF) extract $(CONFIG)
+	@$(STAGE) extraction sh -c '$(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)'
 
 test: all
 	@$(STAGE) pytest $(PYTHON) -m pytest -q

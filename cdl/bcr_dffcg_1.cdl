@@ -15,14 +15,14 @@ MPO3 eq n VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 MNG ckg CLK VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 MPG x CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 MPE ckg eq x VPB sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
-* gated clock buffer and weak keeper: short switches on ckgb in series with long devices
-* whose gates are tied to the opposite rails, so that the keeper loads ckgb lightly
+* gated clock buffer
 MNB ckgb ckg VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MPB ckgb ckg VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MNK ckg ckgb kn VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MNL kn VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=2.5
-MPK ckg ckgb kp VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MPL kp VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2.5
+* conditional keeper: it pulls ckg down only while eq is high and up only from x, so it never
+* opposes the gate
+MNK ckg ckgb kn VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
+MNE kn eq VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
+MPK ckg ckgb x VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 * input inverter
 MND d1 D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MPD d1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

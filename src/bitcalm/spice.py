@@ -52,8 +52,9 @@ def parse(text, expect):
     return figures
 
 
-def run(deck, folder, expect, command="ngspice"):
-    """Writes deck.sp into folder, runs it in batch with one thread, and returns its figures."""
+def execute(deck, folder, command="ngspice"):
+    """Writes deck.sp into folder, runs it in batch with one thread there, and returns what
+    ngspice printed on its standard output. Relative paths in the deck are read from folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
@@ -68,7 +69,13 @@ def run(deck, folder, expect, command="ngspice"):
     (folder / "ngspice.log").write_text(output)
     if done.returncode != 0:
         raise SpiceError(f"{command} {path}: exit {done.returncode}\n{output[-2000:]}")
+    return done.stdout
+
+
+def run(deck, folder, expect, command="ngspice"):
+    """Runs the deck as execute does, and returns its figures."""
+    stdout = execute(deck, folder, command)
     try:
-        return parse(done.stdout, expect)
+        return parse(stdout, expect)
     except SpiceError as error:
-        raise SpiceError(f"{path}: {error}\n{output[-2000:]}") from None
+        raise SpiceError(f"{Path(folder) / 'deck.sp'}: {error}\n{stdout[-2000:]}") from None
