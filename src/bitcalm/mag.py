@@ -17,6 +17,7 @@ CARRIERS = {
     "nwell": {"nwell"},
     "pwell": {"pwell"},
     "poly": {"poly", "polycont", "scnmos", "scpmoshvt"},
+    "ndiff": {"ndiff"},
     "pdiff": {"pdiff"},
     "locali": {"locali", "ndiffc", "pdiffc", "polycont", "viali"},
     "metal1": {"metal1", "viali"},

@@ -1,14 +1,15 @@
 """bcr_dffcg_1: the data-driven clock-gated flip-flop.
 
-Left to right: the XNOR comparator of D and Q, the clock gate with its keeper and the ckgb
-buffer, the transmission-gate core of bcr_dfftg_1 run on ckg and ckgb, and the output inverter.
+Left to right: the XNOR comparator of D and Q, the clock gate with its conditional keeper and the
+ckgb inverter, the transmission-gate core of bcr_dfftg_1 run on ckg and ckgb, and the output
+inverter.
 
 met1 tracks (bottoms of their mcons) across the cell:
   425   Q, from the output back to the comparator
-  795   eq from the comparator to the clock gate; ckg from the bridge over the keeper to the core
-  1205  Q inside the comparator; ckgb from the keeper's switch to the core
+  795   eq from the comparator to the eq gate; ckgb from the keeper's switch to the core
+  1205  Q inside the comparator; ckg from the clock gate to the core and the ckgb inverter
   1575  D, from the core's input pad to the comparator
-  1945  ckg, from the one contact on the ckg drains to the core
+  1945  ckgb, from the ckgb inverter to the core
 """
 
 from bitcalm.cells import tgcore
@@ -16,29 +17,54 @@ from bitcalm.draw import CellLayout
 
 NAME = "bcr_dffcg_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
-SITES = 34
-KEEPER_L = 2500
+SITES = 28
 EQ_W = 840
-# The 0.84 um EQ device meets the 0.42 um CLK device at a step in x that lies a poly.7
-# extension past EQ and, as in the core, 0.145 um past CLK.
-STEP_TO_NARROW_GATE = 145
+# The 0.84 um eq PMOS steps down to the 0.42 um keeper PMOS beyond the ckg contact, which sits in
+# the wide diffusion, and a poly.4 space short of the keeper's gate.
+STEP_TO_NARROW_GATE = 75
 
 
 def draw(edges=None, rules=None):
     cell = CellLayout(NAME, SITES, PORTS, edges, rules)
+    rw = tgcore.rows(cell)
+    cmp = comparator(cell, rw)
+    gate = clock_gate(cell, rw, cmp["end"])
+    core = tgcore.draw(cell, gate["end"] + cell.rules.diff.spacing // 2, tgcore.MIDDLE_N_MASTER)
+    assert core.left == gate["end"] + cell.rules.diff.spacing
+    r = cell.rules
+    vgnd4 = core.chain_end + r.diff.spacing + r.licon.diff_enclosure
+    q_end, q_gate, q_pad = tgcore.output(cell, core, vgnd4)
+    assert q_end + r.diff.spacing // 2 <= cell.width, f"needs {q_end + r.diff.spacing // 2} nm"
+    tracks(cell, core, cmp, gate, q_gate)
+
+    # nitride poly cut over every poly contact, clear of the output's contacts and of the low
+    # ckg contact, round which it leaves a notch an npc.1 width wide
+    enc, cut, npc = r.licon.diff_enclosure, r.licon.size, r.licon.npc_enclosure
+    y1, y2 = core.n_pad - npc, core.p_pad + cut + npc
+    x1, x2 = gate["ckg_x"] - npc, gate["ckg_x"] + cut + npc
+    cell.hint("NPC", [(0, y1, x1, y2), (x1, y1, x2, gate["ckg_y"] - npc), (x2, y1, vgnd4 - enc - 55, y2),
+                      (vgnd4 - enc - 55, q_pad - npc, q_gate + r.poly.width + 20, q_pad + cut + npc)])
+    return cell
+
+
+def comparator(cell, rw):
+    """The NAND2 n = !(D & Q) and the OAI21 eq = !((D | Q) & n), from the left edge.
+
+    Columns, left to right (n row / p row at each contact column):
+      rail0  A(D)  pn(- / n)  B(Q)  xn(n / VPWR)  | C pad |
+      eq_n(eq / VPWR)  C(n)  eq_p(nmid / eq)  F(Q)  vgnd_c(VGND / -)  E(D)  nmid_c(nmid / VPWR)
+    """
     r = cell.rules
     h = cell.height
     gate_l, cut, enc = r.poly.width, r.licon.size, r.licon.diff_enclosure
     to_gate, li_gap, li_end = r.licon.gate_spacing, r.li1.spacing, r.li1.licon_enclosure_one_direction
     poly_gap, pad_side, gap = r.poly.spacing, r.licon.poly_enclosure, r.diff.spacing
-    m1_side, m1_end = r.met1.mcon_enclosure_one_direction, r.met1.mcon_enclosure
-    half = r.mcon.size // 2
+    m1_end = r.met1.mcon_enclosure
     contact_pitch = cut + 2 * to_gate
     centred = (cut - gate_l) // 2
+    nb, ns, ps, n_cut, p_cut = rw.n_bottom, rw.n_small, rw.p_small, rw.n_cut, rw.p_cut
+    t_low, t_mid, t_data = rw.phase_low, rw.phase_mid, rw.data
 
-    # comparator columns, left to right (n row / p row at each contact column):
-    #   rail0  A(D)  pn(- / n)  B(Q)  xn(n / VPWR)  | C pad |
-    #   eq_n(eq / VPWR)  C(n)  eq_p(nmid / eq)  F(Q)  vgnd_c(VGND / -)  E(D)  nmid_c(nmid / VPWR)
     left = gap // 2
     rail0 = left + enc
     a_gate = rail0 + cut + to_gate
@@ -57,64 +83,19 @@ def draw(edges=None, rules=None):
     vgnd_c = f_gate + gate_l + to_gate
     e_gate = max(vgnd_c + cut + to_gate, f_pad + cut + 2 * pad_side + poly_gap + centred)
     nmid_c = e_gate + gate_l + to_gate
-    cmp_end = nmid_c + cut + enc
+    end = nmid_c + cut + enc
     assert eq_n - enc >= x_end + gap
 
-    # clock gate columns:
-    #   rail1  CLK  (x on p)  EQ(p only)  ckg  K(ckgb)  KL(long)  rail2  I(ckg)  ckgb
-    # The keeper is split: K switches it on ckgb, and the long devices KL, their gates tied to
-    # the opposite rails, make it weak without loading ckgb.
-    # CLK's pad sits on an li1 track, so that the pin is the pad alone and its wiring small
-    tracks = cell.li1_tracks()
-    clk_track = min(x for x in tracks if x - half >= cmp_end + gap + enc + to_gate)
-    clk_gate = clk_track - half + cut
-    rail1 = clk_gate - to_gate - cut
-    # EQ's pad is centred under its gate, a poly.2 space from CLK; x holds the step
-    eq_gate = clk_gate + gate_l + max(poly_gap + pad_side + centred,
-                                      STEP_TO_NARROW_GATE + r.poly.diff_extension)
-    eq_pad = eq_gate - centred
-    ckg = eq_pad + cut + li_gap
-    k_gate = ckg + cut + to_gate
-    k_pad = ckg + cut + li_gap
-    long_gate = k_gate + gate_l + poly_gap
-    long_end = long_gate + KEEPER_L
-    # over the long gates: the ckg bridge, then the ties of the p gate to VGND and the n gate
-    # to VPWR, each a pad with an li1 column to its rail
-    bridge = k_pad + cut + li_gap
-    vgnd_tie = bridge + cut + li_gap
-    vpwr_tie = vgnd_tie + cut + li_gap
-    assert vpwr_tie + cut + pad_side <= long_end
-    rail2 = long_end + to_gate
-    # I's pad stands a poly.2 space from the long gates, ckgb's strap an li.3 space from it
-    i_pad = long_end + poly_gap + pad_side
-    ckgb = i_pad + cut + li_gap
-    i_gate = ckgb - to_gate - gate_l
-    assert i_gate >= rail2 + cut + to_gate
-    gate_end = ckgb + cut + enc
-
-    # The core's D pin takes the first li1 track that clears ckgb's strap.
-    d_track = min(x for x in tracks if x - half >= ckgb + cut + li_gap)
-    vgnd1 = max(gate_end + gap + enc, d_track + half - cut)
-    core = tgcore.draw(cell, vgnd1 - enc - left)
-    assert core.vgnd1 == vgnd1
-    vgnd4 = core.chain_end + gap + enc
-    q_end, q_gate, q_pad = tgcore.output(cell, core, vgnd4)
-    assert q_end + left <= cell.width
-
-    nb, ns, nc, p_top, ps = core.n_bottom, core.n_small, core.n_clocked, core.p_top, core.p_small
-    low, high, n_cut, p_cut = core.low, core.high, core.n_cut, core.p_cut
-    p_eq = p_top - EQ_W
-    t_low, t_mid, t_data, t_high = core.phase_low, core.phase_mid, core.data, core.phase_high
-    # Q runs one track pitch below the lowest clock track, clear of the VGND rail
+    # Q runs one track pitch below the lowest inner track, clear of the VGND rail
     t_q = t_low - (t_data - t_mid)
     assert t_q - m1_end >= cell.edges.rail_width // 2 + r.met1.spacing
 
-    # comparator diffusion and gates
+    # diffusion and gates
     cell.diff("n", left, nb, x_end, ns)
-    cell.diff("n", eq_n - enc, nb, cmp_end, ns)
-    cell.diff("p", left, ps, cmp_end, p_top)
+    cell.diff("n", eq_n - enc, nb, end, ns)
+    cell.diff("p", left, ps, end, rw.p_top)
     for x in (a_gate, b_gate, c_gate, f_gate, e_gate):
-        tgcore.gate_column(cell, core, x, ns, ps)
+        tgcore.gate_column(cell, rw, x, ns, ps)
     tgcore.rails(cell, rail0, n_cut, p_cut)
     cell.contact_column("n", vgnd_c, [n_cut])
     cell.li(vgnd_c, 0, vgnd_c + cut, n_cut)
@@ -165,84 +146,153 @@ def draw(edges=None, rules=None):
     jog = c_pad - m1_end
     assert jog + cut + r.met1.spacing <= eq_from.x1
     cell.met1(jog, t_q - m1_end, jog + cut, q_b.y2)
+    return {"end": end, "eq_from": eq_from, "d_to": d_to, "jog": jog, "t_q": t_q}
 
-    # clock gate: the n device on CLK runs at 0.36 um to the ckg contact; EQ has no n device
-    cell.diff("n", rail1 - enc, nb, k_gate - r.poly.diff_extension, nc)
-    cell.diff("n", k_gate - r.poly.diff_extension, nb, gate_end, ns)
-    cell.diff("p", rail1 - enc, ps, gate_end, p_top)
-    wide = (eq_gate - r.poly.diff_extension, eq_gate + gate_l + r.poly.diff_extension)
-    assert wide[1] <= k_gate - STEP_TO_NARROW_GATE
-    cell.diff("p", wide[0], p_eq, wide[1], p_top)
-    tgcore.gate_column(cell, core, clk_gate, nc, ps)
-    cell.gate("p", eq_gate, p_eq, p_top)
-    cell.poly(eq_gate, p_top, eq_gate + gate_l, high)
-    eq_poly, _ = cell.pad(eq_pad, core.n_pad)
-    cell.poly(eq_gate, eq_poly.y2, eq_gate + gate_l, p_eq)
-    cell.tag("x", (clk_gate + gate_l, ps, eq_gate, p_top), "pdiff")
-    for x in (k_gate, i_gate):
-        tgcore.gate_column(cell, core, x, ns, ps)
-    endcap = r.poly.endcap
-    cell.gate("n", long_gate, nb, ns, KEEPER_L)
-    cell.poly(long_gate, low, long_end, nb)
-    cell.poly(long_gate, ns, long_end, ns + endcap)
-    cell.gate("p", long_gate, ps, p_top, KEEPER_L)
-    cell.poly(long_gate, ps - endcap, long_end, ps)
-    cell.poly(long_gate, p_top, long_end, high)
-    tie_n, _ = cell.pad(vpwr_tie, ns + r.licon.poly_diff_spacing)
-    cell.poly(tie_n.x1, ns, tie_n.x2, tie_n.y1)
-    cell.li(vpwr_tie, tie_n.y1, vpwr_tie + cut, h)
-    tie_p, _ = cell.pad(vgnd_tie, ps - r.licon.poly_pdiff_spacing - cut)
-    cell.poly(tie_p.x1, tie_p.y2, tie_p.x2, ps)
-    cell.li(vgnd_tie, 0, vgnd_tie + cut, tie_p.y2)
-    tgcore.rails(cell, rail1, n_cut, p_cut)
-    tgcore.rails(cell, rail2, n_cut, p_cut)
-    tgcore.strap(cell, ckg, n_cut, p_cut)
+
+def clock_gate(cell, rw, start):
+    """The clock gate, the conditional keeper and the ckgb inverter, after a diffusion break.
+
+    Columns, left to right (n row / p row):
+      g0(VGND / x)  E(eq)  g1(kn / ckg)  K(ckgb)  g2(ckg / x)  CLK  g3(VGND / VPWR)  I(ckg)  ckgb
+    The n row is VGND-E-kn-K-ckg-CLK-VGND-I-ckgb and the p row x-E-ckg-K-x-CLK-VPWR-I-ckgb, so
+    the keeper NMOS (K) reaches VGND through the eq NMOS and the keeper PMOS is sourced from x.
+    The two x contacts are joined by li1 along the top, and ckg's p contact sits low in the
+    0.84 um eq PMOS, so that a strap from it down to the n row passes under that link.
+    """
+    r = cell.rules
+    h = cell.height
+    gate_l, cut, enc = r.poly.width, r.licon.size, r.licon.diff_enclosure
+    to_gate, li_gap, li_end = r.licon.gate_spacing, r.li1.spacing, r.li1.licon_enclosure_one_direction
+    poly_gap, pad_side, gap = r.poly.spacing, r.licon.poly_enclosure, r.diff.spacing
+    nb, nc, ns, p_top, ps = rw.n_bottom, rw.n_clocked, rw.n_small, rw.p_top, rw.p_small
+    n_cut, p_cut = rw.n_cut, rw.p_cut
+    t_low, t_mid, t_high = rw.phase_low, rw.phase_mid, rw.phase_high
+    half = r.mcon.size // 2
+    p_eq = p_top - EQ_W
+
+    # columns
+    g0 = start + gap + enc
+    e_gate = g0 + cut + to_gate
+    g1 = e_gate + gate_l + to_gate
+    wide_end = g1 + cut + enc
+    k_gate = wide_end + STEP_TO_NARROW_GATE
+    g2 = k_gate + gate_l + to_gate
+    # pads: E's over g0 and K's over g2, each li.3 clear of the ckg strap at g1
+    e_pad = g1 - li_gap - cut
+    k_pad = g1 + cut + li_gap
+    assert k_pad + cut + pad_side >= k_gate and e_pad - pad_side <= e_gate + gate_l
+    clk_gate = max(g2 + cut + to_gate, k_pad + cut + pad_side + poly_gap)
+    g3 = clk_gate + gate_l + to_gate
+    # CLK's pin rises to the ckgb track's height between the x contact at g2 and the VPWR
+    # contact at g3, where the router can land on it; that contact stands back from CLK for it
+    corner = li_gap
+    access = max(clk_gate + gate_l // 2 - half, g2 + cut + corner)
+    g3_p = max(g3, access + cut + corner)
+    # I's pad sits over g3 on the ckg track, li.3 clear of the ckgb strap and poly.2 clear of
+    # CLK and of CLK's pad
+    i_gate = max(g3_p + cut + to_gate, clk_gate + gate_l + poly_gap + 185,
+                 clk_gate + 210 + corner + 185)
+    ckgb = i_gate + gate_l + to_gate
+    i_pad = ckgb - li_gap - cut
+    end = ckgb + cut + enc
+
+    # diffusion: 0.36 um n devices but I at 0.42 um; the 0.84 um eq PMOS up to the step
+    cell.diff("n", g0 - enc, nb, end, nc)
+    cell.diff("n", i_gate - r.poly.diff_extension, nb, end, ns)
+    assert i_gate - r.poly.diff_extension >= clk_gate + gate_l + r.poly.diff_spacing
+    cell.diff("p", g0 - enc, ps, end, p_top)
+    cell.diff("p", g0 - enc, p_eq, wide_end, p_top)
+    assert wide_end >= e_gate + gate_l + r.poly.diff_extension
+
+    tgcore.gate_column(cell, rw, e_gate, nc, p_eq)
+    for x in (k_gate, clk_gate):
+        tgcore.gate_column(cell, rw, x, nc, ps)
+    tgcore.gate_column(cell, rw, i_gate, ns, ps)
+
+    # g0: VGND below, its li1 held under E's pad; x above
+    cell.diff_contacts("n", g0, [n_cut])
+    cell.li(g0 - li_end, n_cut, g0 + cut + li_end, n_cut + cut)
+    cell.li(g0, 0, g0 + cut, n_cut)
+    cell.contact_column("p", g0, [p_cut])
+    # g1: ckg low in the eq PMOS, strapped down to the n row and along it to g2's n contact,
+    # which holds its li1 low for K's pad
+    ckg_y = p_eq + r.licon.diff_enclosure_one_direction
+    cell.diff_contacts("p", g1, [ckg_y])
+    strap = cell.li(g1, n_cut, g1 + cut, ckg_y + cut + li_end)
+    cell.diff_contacts("n", g2, [n_cut])
+    cell.li(g1, n_cut, g2 + cut + li_end, n_cut + cut)
+    cell.contact_column("p", g2, [p_cut])
+    # x: g0 and g2 joined along the top
+    x_link = cell.li(g0, p_cut + cut + li_end - cut, g2 + cut, p_cut + cut + li_end)
+    assert x_link.y1 - strap.y2 >= li_gap
+    # g3: VGND below, VPWR above and to the right
+    cell.contact_column("n", g3, [n_cut])
+    cell.li(g3, 0, g3 + cut, n_cut)
+    cell.contact_column("p", g3_p, [p_cut])
+    cell.li(g3_p, p_cut + cut, g3_p + cut, h)
     tgcore.strap(cell, ckgb, n_cut, p_cut)
-    cell.tag("ckg", (ckg, 1000, ckg + cut, 1100))
+
+    cell.tag("x", (g0, p_cut, g0 + cut, p_cut + cut))
+    cell.tag("ckg", (g1, 1000, g1 + cut, 1100))
     cell.tag("ckgb", (ckgb, 1000, ckgb + cut, 1100))
+    cell.tag("kn", (g1, nb, g1 + cut, nc), "ndiff")
 
-    # CLK: the pin is the pad over rail1
-    clk_x = clk_gate - cut
-    cell.pad(clk_x, t_mid)
-    clk_pin = cell.li(clk_x, t_mid - 100, clk_x + cut, t_mid + cut)
-    cell.pin("CLK", clk_pin, "input")
+    # pads: E on the low track, K on the low track, I on the middle track, CLK high
+    cell.pad(e_pad, rw.n_pad)
+    eq_to = cell.mcon(e_pad, t_low)
+    cell.pad(k_pad, rw.n_pad)
+    k_to = cell.mcon(k_pad, t_low)
+    cell.pad(i_pad, t_mid)
+    cell.mcon(i_pad, t_mid)
+    clk_x = clk_gate - (cut - gate_l) // 2
+    _, clk_li = cell.pad(clk_x, rw.p_pad)
 
-    # eq to EQ's pad
-    eq_to = cell.mcon(eq_pad, t_low)
-    cell.met1(eq_from.x1, eq_from.y1, eq_to.x2, eq_to.y2)
-
-    # ckgb to the keeper's switch; I's pad on the low ckg track
-    cell.pad(k_pad, t_mid)
-    k_link = cell.mcon(k_pad, t_mid)
-    cell.mcon(ckgb, t_mid)
-    cell.pad(i_pad, core.n_pad + (ns - nc))
-    cell.mcon(i_pad, t_low)
+    # CLK: the pin holds a track crossing below the pad's top, and the access column reaches
+    # the ckgb track's height for the router's mcon
+    track_y = min(y for y in cell.met1_tracks() if y + half >= clk_li.y2 - half)
+    track_x = min(cell.li1_tracks(), key=lambda x: abs(x - (clk_x + half)))
+    x1 = min(clk_x, track_x - half)
+    x2 = max(clk_x + cut, track_x + half)
+    assert x1 >= strap.x2 + li_gap and x2 <= ckgb - li_gap
+    pin = cell.li(x1, track_y - half, x2, track_y + half)
+    cell.li(access, clk_li.y1, access + cut, t_high + cut)
+    cell.pin("CLK", pin, "input")
 
     # This one contact joins the ckg drains on the strap below it to every gate that ckg
-    # drives: the high track, and through the bridge over the keeper the low track and I.
-    cell.mcon(ckg, t_high)
-    cell.li(bridge, t_low, bridge + cut, t_high + cut)
-    bridge_low = cell.mcon(bridge, t_low)
-    cell.mcon(bridge, t_high)
+    # drives: I and the core's pads on the middle track.
+    cell.mcon(g1, t_mid)
 
-    # the core's tracks: ckg low and high, ckgb in the middle, each to its last clocked pad
-    last = {t_low: core.fbsc_pad, t_mid: core.fbsc_pad, t_high: core.tgs_pad}
-    starts = {t_low: bridge_low.x1, t_mid: k_link.x1, t_high: ckg - m1_side}
-    for y in (t_low, t_mid, t_high):
-        cell.met1(starts[y], y - m1_end, last[y] + cut + m1_side, y + cut + m1_end)
+    # ckgb leaves its inverter on both outer tracks
+    ckgb_low = cell.mcon(ckgb, t_low)
+    ckgb_high = cell.mcon(ckgb, t_high)
+    return {"end": end, "ckg_x": g1, "ckg_y": ckg_y, "eq_to": eq_to, "k_to": k_to,
+            "ckgb_low": ckgb_low, "ckgb_high": ckgb_high}
+
+
+def tracks(cell, core, cmp, gate, q_gate):
+    """The met1 tracks between the comparator, the clock gate and the core."""
+    r = cell.rules
+    cut, to_gate, li_end = r.licon.size, r.licon.gate_spacing, r.li1.licon_enclosure_one_direction
+    m1_side, m1_end = r.met1.mcon_enclosure_one_direction, r.met1.mcon_enclosure
+
+    def run(y, x1, x2):
+        cell.met1(x1, y - m1_end, x2, y + cut + m1_end)
+
+    # eq to the eq gate; ckg from g1 over I to the core's last middle pad; ckgb on the low
+    # track from K to the core's last low pad, and on the high track to its last high pad
+    run(core.phase_low, cmp["eq_from"].x1, gate["eq_to"].x2)
+    run(core.phase_mid, gate["ckg_x"] - m1_side, core.fbsc_pad + cut + m1_side)
+    run(core.phase_low, gate["k_to"].x1, core.tgs_pad + cut + m1_side)
+    run(core.phase_high, gate["ckgb_high"].x1, core.fbsc_pad + cut + m1_side)
 
     # D from the core's input pad back to the comparator
-    cell.li(vgnd1, t_data - li_end, vgnd1 + cut, t_data + cut + li_end)
-    cell.li(vgnd1, cell.pins["D"].y1, vgnd1 + cut, t_data)
-    d_from = cell.mcon(vgnd1, t_data)
-    cell.met1(d_to.x1, d_to.y1, d_from.x2, d_from.y2)
+    vgnd1 = core.vgnd1
+    cell.li(vgnd1, core.data - li_end, vgnd1 + cut, core.data + cut + li_end)
+    cell.li(vgnd1, cell.pins["D"].y1, vgnd1 + cut, core.data)
+    d_from = cell.mcon(vgnd1, core.data)
+    cell.met1(cmp["d_to"].x1, cmp["d_to"].y1, d_from.x2, d_from.y2)
 
     # Q from the output strap back to the comparator, under the cell
-    q_x = q_gate + gate_l + to_gate
-    q_from = cell.mcon(q_x, t_q)
-    cell.met1(jog, q_from.y1, q_from.x2, q_from.y2)
-
-    # nitride poly cut over every poly contact, clear of the output's contacts
-    cell.hint("NPC", [(0, core.n_pad - 100, vgnd4 - enc - 55, core.p_pad + cut + 100),
-                      (vgnd4 - enc - 55, q_pad - 100, q_gate + gate_l + 20, q_pad + cut + 100)])
-    return cell
+    q_x = q_gate + r.poly.width + to_gate
+    q_from = cell.mcon(q_x, cmp["t_q"])
+    cell.met1(cmp["jog"], q_from.y1, q_from.x2, q_from.y2)

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 
 @dataclass
-class Core:
-    """Positions of the drawn core, in nm, and the inner met1 tracks (bottoms of their mcons)."""
+class Rows:
+    """Device, contact and pad rows and the inner met1 tracks (bottoms of their mcons), in nm
+    from the cell's bottom edge."""
     n_bottom: int
     n_small: int
     n_clocked: int
@@ -17,51 +18,81 @@ class Core:
     high: int
     n_cut: int
     p_cut: int
+    n_pad: int
+    p_pad: int
+    phase_low: int
+    phase_mid: int
+    data: int
+    phase_high: int
+
+
+@dataclass
+class Core(Rows):
+    """Positions of the drawn core, in nm, with its rows and tracks."""
     left: int
     vgnd1: int
     s2: int
     chain_end: int
     first_pad: int
     fbmc_pad: int
-    phase_low: int
-    phase_mid: int
-    data: int
-    phase_high: int
-    n_pad: int
-    p_pad: int
     tgs_pad: int
     fbsc_pad: int
 
 
-def draw(cell, x0=0):
-    """Draws input inverter, master, slave and their inverters, from the left edge to s2.
+# Tracks of the clocked gates' n and p halves, for the master TG, master feedback, slave TG and
+# slave feedback in that order. Each n pad's li1 runs to a lower track than the p pad's in the
+# same column, so one phase reaches every gate on the middle track and the other takes the
+# tracks below and above it. bcr_dfftg_1 gives the outer tracks to the phase on the n half of
+# the master TG (CLKB), joined at the clock inverter's output; bcr_dffcg_1 gives the middle
+# track to that phase (ckg), so that ckg needs a single track from the clock gate and ckgb's two
+# tracks meet at the ckgb inverter's output strap.
+OUTER_N_MASTER = (("low", "mid"), ("mid", "high"), ("mid", "high"), ("low", "mid"))
+MIDDLE_N_MASTER = (("mid", "high"), ("low", "mid"), ("low", "mid"), ("mid", "high"))
 
-    The core starts x0 from the cell's left edge. The clocked gates are wired to three met1
-    tracks: the phase that the n half of the master gate takes (CLKB in bcr_dfftg_1) runs below
-    and above the other phase, so that each clocked gate reaches both without its two risers
-    meeting. The caller draws the tracks and their sources."""
+
+def rows(cell):
+    """Rows shared by the core and the devices drawn beside it: inverters at 0.42 um, clocked n
+    devices at 0.36 um, the output inverter at 0.65 um (n) and 1.0 um (p)."""
     r = cell.rules
     h = cell.height
+    cut = r.licon.size
+    li_gap, li_end = r.li1.spacing, r.li1.licon_enclosure_one_direction
+    n_bottom = r.poly.endcap + r.poly.spacing // 2
+    n_clocked = n_bottom + 360
+    p_top = h - n_bottom
+    p_small = p_top - 420
+    n_cut = cell.edges.li1_rail_half + li_gap + li_end
+    n_pad = n_clocked + r.licon.poly_diff_spacing
+    met1_pitch = 2 * r.met1.mcon_enclosure + r.met1.spacing
+    phase_mid = n_pad + cut + li_end + li_gap
+    data = phase_mid + cut + met1_pitch
+    return Rows(n_bottom=n_bottom, n_small=n_bottom + 420, n_clocked=n_clocked,
+                n_tall=n_bottom + 650, p_top=p_top, p_small=p_small, p_tall=p_top - 1000,
+                low=n_bottom - r.poly.endcap, high=p_top + r.poly.endcap, n_cut=n_cut,
+                p_cut=h - n_cut - cut, n_pad=n_pad,
+                p_pad=p_small - r.licon.poly_pdiff_spacing - cut, phase_low=n_pad + 10,
+                phase_mid=phase_mid, data=data, phase_high=data + cut + met1_pitch)
+
+
+def draw(cell, x0=0, tracks=OUTER_N_MASTER):
+    """Draws input inverter, master, slave and their inverters, from the left edge to s2.
+
+    The core starts x0 from the cell's left edge. The clocked gates reach the three phase tracks
+    as tracks gives; the caller draws the tracks and their sources."""
+    r = cell.rules
     gate_l = r.poly.width
     cut = r.licon.size
     enc = r.licon.diff_enclosure
     to_gate = r.licon.gate_spacing
     li_gap = r.li1.spacing
-    li_end = r.li1.licon_enclosure_one_direction
     poly_gap = r.poly.spacing
     pad_side = r.licon.poly_enclosure
     gap = r.diff.spacing
-    m1_end = r.met1.mcon_enclosure
-
-    # rows: inverters at 0.42 um, clocked n devices at 0.36 um, the output inverter at
-    # 0.65 um (n) and 1.0 um (p)
-    n_bottom = r.poly.endcap + poly_gap // 2
-    n_small, n_clocked, n_tall = n_bottom + 420, n_bottom + 360, n_bottom + 650
-    p_top = h - n_bottom
-    p_small, p_tall = p_top - 420, p_top - 1000
-    low, high = n_bottom - r.poly.endcap, p_top + r.poly.endcap
-    n_cut = cell.edges.li1_rail_half + li_gap + li_end
-    p_cut = h - n_cut - cut
+    rw = rows(cell)
+    n_bottom, n_small, n_clocked = rw.n_bottom, rw.n_small, rw.n_clocked
+    p_top, p_small, low, high = rw.p_top, rw.p_small, rw.low, rw.high
+    n_cut, p_cut, n_pad, p_pad, data = rw.n_cut, rw.p_cut, rw.n_pad, rw.p_pad, rw.data
+    track = {"low": rw.phase_low, "mid": rw.phase_mid, "high": rw.phase_high}
 
     # A clocked gate takes the pads of both its halves in its own column, so the contacts
     # beside it stand back far enough for li1 to pass. A pad flush with the gate's right edge
@@ -122,14 +153,6 @@ def draw(cell, x0=0):
     for name, x in (("d1", d1), ("m1", m1), ("m2", m2), ("s1", s1), ("s2", s2)):
         cell.tag(name, (x, 1000, x + cut, 1100))
 
-    n_pad = n_clocked + r.licon.poly_diff_spacing
-    p_pad = p_small - r.licon.poly_pdiff_spacing - cut
-    met1_pitch = 2 * m1_end + r.met1.spacing
-    phase_low = n_pad + 10
-    phase_mid = n_pad + cut + li_end + li_gap
-    data = phase_mid + cut + met1_pitch
-    phase_high = data + cut + met1_pitch
-
     # clocked gates: the n half reaches its pad from below, the p half from above, and each
     # pad's li1 runs to the track of its phase
     def clocked(x, pad_x, n_track, p_track):
@@ -145,10 +168,9 @@ def draw(cell, x0=0):
     offset = (cut - gate_l) // 2
     fbmc_pad = fbmc + gate_l - pad_side - cut
     fbsc_pad = fbsc + gate_l - pad_side - cut
-    clocked(tgm, tgm - offset, phase_low, phase_mid)
-    clocked(fbmc, fbmc_pad, phase_mid, phase_high)
-    clocked(tgs, tgs - offset, phase_mid, phase_high)
-    clocked(fbsc, fbsc_pad, phase_low, phase_mid)
+    pads = ((tgm, tgm - offset), (fbmc, fbmc_pad), (tgs, tgs - offset), (fbsc, fbsc_pad))
+    for (x, pad_x), (n_track, p_track) in zip(pads, tracks):
+        clocked(x, pad_x, track[n_track], track[p_track])
 
     # data gates: m2 and s2 come from the right in li1 under the pads of m1 and s1, which
     # arrive on the data track
@@ -171,9 +193,8 @@ def draw(cell, x0=0):
     d_pin = cell.li(landing - half, d_y, vgnd1 + cut, d_y + cut)
     cell.pin("D", d_pin, "input")
 
-    return Core(n_bottom, n_small, n_clocked, n_tall, p_top, p_small, p_tall, low, high, n_cut,
-                p_cut, left, vgnd1, s2, chain_end, tgm - offset, fbmc_pad, phase_low, phase_mid,
-                data, phase_high, n_pad, p_pad, tgs - offset, fbsc_pad)
+    return Core(**vars(rw), left=left, vgnd1=vgnd1, s2=s2, chain_end=chain_end,
+                first_pad=tgm - offset, fbmc_pad=fbmc_pad, tgs_pad=tgs - offset, fbsc_pad=fbsc_pad)
 
 
 def strap(cell, x, n_cut, p_cut):

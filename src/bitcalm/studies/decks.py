@@ -47,7 +47,7 @@ def expand_kit(text, pdk_root=None, pdk=None):
     pdk = pdk or os.environ.get("PDK", "sky130A")
     if KIT.search(text) and not pdk_root:
         raise DeckError("the deck names $PDK_ROOT, which is not set")
-    return KIT.sub(lambda m: pdk_root if "PDK_ROOT" in m.group(0) else pdk, text)
+    return KIT.sub(lambda m: str(pdk_root) if "PDK_ROOT" in m.group(0) else str(pdk), text)
 
 
 def schematic(text):
