@@ -57,7 +57,7 @@ def plain_labels(text):
 def test_dffcg_1_carries_plain_labels_on_its_inner_clock_nets(tmp_path):
     path = cells.draw("bcr_dffcg_1").write(tmp_path)
     labels = plain_labels(path.read_text())
-    assert {"ckg", "ckgb", "eq", "x"} <= labels
+    assert {"ckg", "ckgb", "eq", "x", "kn"} <= labels
     assert not {"CLK", "D", "Q"} & labels
 
 

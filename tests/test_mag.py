@@ -22,7 +22,7 @@ def test_unknown_layer_fails():
     with pytest.raises(MagError, match="unknown layer"):
         cell().rect("metal7", 0, 0, 100, 100)
     with pytest.raises(MagError, match="no labels"):
-        cell().label("A", "ndiff", (0, 0, 10, 10))
+        cell().label("A", "scnmos", (0, 0, 10, 10))
 
 
 def test_label_on_no_paint_fails():
