@@ -17,7 +17,7 @@ from bitcalm.draw import CellLayout
 
 NAME = "bcr_dffcg_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
-SITES = 28
+SITES = 27
 EQ_W = 840
 # The 0.84 um eq PMOS steps down to the 0.42 um keeper PMOS beyond the ckg contact, which sits in
 # the wide diffusion, and a poly.4 space short of the keeper's gate.
@@ -79,9 +79,13 @@ def comparator(cell, rw):
     c_gate = eq_n + cut + to_gate
     eq_p = c_gate + gate_l + to_gate
     f_gate = eq_p + cut + to_gate
-    f_pad = eq_p + cut + li_gap
+    f_pad = f_gate - centred
     vgnd_c = f_gate + gate_l + to_gate
-    e_gate = max(vgnd_c + cut + to_gate, f_pad + cut + 2 * pad_side + poly_gap + centred)
+    # E's pad sits high on its gate, with li1 down to the data track, and clears F's pad on
+    # the middle track corner to corner
+    pad_rise = rw.p_pad - rw.phase_mid - cut - 2 * r.licon.poly_enclosure_one_direction
+    e_clear = int(((poly_gap ** 2 - pad_rise ** 2) ** 0.5 + 4) // 5 * 5)
+    e_gate = max(vgnd_c + cut + to_gate, f_pad + cut + pad_side + e_clear + pad_side + centred)
     nmid_c = e_gate + gate_l + to_gate
     end = nmid_c + cut + enc
     assert eq_n - enc >= x_end + gap
@@ -120,9 +124,9 @@ def comparator(cell, rw):
         cell.li(x, n_cut, x + cut, nmid_y + cut)
     cell.li(eq_p, nmid_y, nmid_c + cut, nmid_y + cut)
 
-    # eq: from the n contact left of C over C to the p contact right of it; it leaves for the
-    # clock gate on the lowest inner track
-    eq_y = nmid_y + cut + li_gap
+    # eq: from the n contact left of C over C to the p contact right of it, high enough for F's
+    # pad to sit under it; it leaves for the clock gate on the lowest inner track
+    eq_y = t_mid + cut + li_end + li_gap
     cell.contact_column("n", eq_n, [n_cut])
     cell.li(eq_n, n_cut, eq_n + cut, eq_y + cut)
     cell.li(eq_n, eq_y, eq_p + cut, eq_y + cut)
@@ -134,7 +138,8 @@ def comparator(cell, rw):
     # D on the data track to A (over rail0) and E; Q on the middle track to B and F
     a_poly, _ = cell.pad(rail0, t_data)
     cell.poly(a_poly.x1, a_poly.y1, a_gate + gate_l, a_poly.y2)
-    cell.pad(e_gate - centred, t_data)
+    _, e_li = cell.pad(e_gate - centred, rw.p_pad)
+    cell.li(e_li.x1, t_data, e_li.x2, e_li.y2)
     cell.pad(b_pad, t_mid)
     cell.pad(f_pad, t_mid)
     d_to = cell.mcon(rail0, t_data)
