@@ -2,13 +2,18 @@ import pytest
 
 from bitcalm import cells
 from bitcalm.draw import CellLayout
-from bitcalm.library import names
+from bitcalm.library import cells as entries, names
 from bitcalm.mag import Rect
 
 
 def test_every_listed_cell_has_a_layout_module():
     for name in names():
         assert cells.draw(name).name == name
+
+
+@pytest.mark.parametrize("entry", entries(), ids=lambda entry: entry["name"])
+def test_layout_has_the_listed_width(entry):
+    assert cells.draw(entry["name"]).sites == entry["sites"]
 
 
 @pytest.mark.parametrize("name", names())
