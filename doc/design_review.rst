@@ -89,7 +89,7 @@ Findings
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
      - A weak keeper inverter drives ``ckg`` from ``ckgb``. A static NOR was rejected because it captures while CLK is low when D returns to Q.
      - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
-     - In part. The keeper is drawn, split as R15 describes, and ``logic`` passes on the extracted cell at tt and ss. The review decks ``powerup_*.sp`` ran the stopped-clock and power-up cases on the schematic with the keeper inverter that came before, not on the drawn keeper. The hazard bench's cases wait for it.
+     - In part. The keeper is drawn, split as R15 describes, and ``logic`` passes on the extracted cell at tt and ss. The review deck ``powerup.sp`` ran the stopped-clock and power-up cases on the schematic with the keeper inverter that came before, not on the drawn keeper. The hazard bench's cases wait for it.
    * - R13
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
@@ -100,7 +100,7 @@ Findings
      - medium
      - With the enable devices next to Z, the two enable gates of bcr_einvp_1, which carry TE and its complement, meet the same Z contact column. The n and p diffusions of the 0.65 and 1.0 um stack leave 0.6 um between them, and two poly routes side by side need 0.66 um, so the cell needs six or seven sites against the kit's five.
      - The enable devices sit next to the rails and the A devices next to Z, as in the kit's einvp_1. The cell fits five sites. A disabled output then presents the A drains and one middle node (section Stack order of bcr_einvp_1). bcr_ebufn_1 and bcr_mux2i_1 use the same order, unless their own layout review decides otherwise.
-     - The ngspice decks in ``tests/cases/einvp_order``, run from the repository root after ``make``.
+     - The ngspice decks in ``tests/cases/einvp_order``, run from the repository root after ``make`` with ``python -m bitcalm.studies.decks`` and ``PDK_ROOT`` set.
      - Yes. The conditions on characterisation and the datasheet wait for those parts.
    * - R15
      - high

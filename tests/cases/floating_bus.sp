@@ -1,7 +1,7 @@
 * four disabled bcr_einvp_1 drivers on one net into a kit inverter
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corners: tt_025C_1v80
 .include build/extracted/bcr_einvp_1.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option scale=1e-6
 vdd vpwr 0 1.8
 vte te 0 0

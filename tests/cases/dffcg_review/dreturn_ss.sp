@@ -1,8 +1,6 @@
 bcr_dffcg_1 review: D returns to Q near the CLK rising edge after ckg has risen, drawn comparator on Q against the planned one on s1 and s2, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+* corners: ss_100C_1v60
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .param lead=1e-9
 .csparam vdd={vdd}
 
@@ -18,9 +16,9 @@ vdn dn 0 pwl(0 0 {1e-8-lead} 0 {1.01e-8-lead} {vdd})
 
 * d is the drawn cell, s the planned comparator on the drawn gate and keeper,
 * p starts with Q = 0 and n with Q = 1
-xdp clk dp vgnd vgnd vpwr vpwr qdp bcr_dffcg_1
+xdp clk dp vgnd vgnd vpwr vpwr qdp dffcg_split
 xsp clk dp vgnd vgnd vpwr vpwr qsp dffcg_plan wpe=0.84 lk=2.5
-xdn clk dn vgnd vgnd vpwr vpwr qdn bcr_dffcg_1
+xdn clk dn vgnd vgnd vpwr vpwr qdn dffcg_split
 xsn clk dn vgnd vgnd vpwr vpwr qsn dffcg_plan wpe=0.84 lk=2.5
 cqdp qdp 0 5f
 cqsp qsp 0 5f

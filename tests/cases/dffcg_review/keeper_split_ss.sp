@@ -1,8 +1,6 @@
 bcr_dffcg_1 review: the drawn keeper against a split keeper whose long devices sit on the rails, D edges near the CLK rising edge, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+* corners: ss_100C_1v60
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .param lead=1e-9
 .csparam vdd={vdd}
 
@@ -17,13 +15,13 @@ vdrise drise 0 pwl(0 0 {1e-8-lead} 0 {1.01e-8-lead} {vdd})
 vdfall dfall 0 pwl(0 {vdd} {1e-8-lead} {vdd} {1.01e-8-lead} 0)
 
 * d is the drawn cell, k the split keeper, p starts with Q = 0 and n with Q = 1
-xdap clk drise vgnd vgnd vpwr vpwr qdap bcr_dffcg_1
+xdap clk drise vgnd vgnd vpwr vpwr qdap dffcg_split
 xkap clk drise vgnd vgnd vpwr vpwr qkap dffcg_split
-xdan clk dfall vgnd vgnd vpwr vpwr qdan bcr_dffcg_1
+xdan clk dfall vgnd vgnd vpwr vpwr qdan dffcg_split
 xkan clk dfall vgnd vgnd vpwr vpwr qkan dffcg_split
-xdrp clk dfall vgnd vgnd vpwr vpwr qdrp bcr_dffcg_1
+xdrp clk dfall vgnd vgnd vpwr vpwr qdrp dffcg_split
 xkrp clk dfall vgnd vgnd vpwr vpwr qkrp dffcg_split
-xdrn clk drise vgnd vgnd vpwr vpwr qdrn bcr_dffcg_1
+xdrn clk drise vgnd vgnd vpwr vpwr qdrn dffcg_split
 xkrn clk drise vgnd vgnd vpwr vpwr qkrn dffcg_split
 cqdap qdap 0 5f
 cqkap qkap 0 5f

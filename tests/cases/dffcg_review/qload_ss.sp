@@ -1,8 +1,6 @@
 bcr_dffcg_1 review: Q loaded with 50 fF and a short CLK high phase, drawn comparator on Q against the planned one on s1 and s2, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+* corners: ss_100C_1v60
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .param width=3e-9
 .csparam vdd={vdd}
 
@@ -17,9 +15,9 @@ vclk clk 0 pwl(0 0 2n 0 2.1n {vdd} {2.0e-9+width} {vdd} {2.1e-9+width} 0 12n 0 1
 * d is the drawn cell, s the planned comparator on the drawn gate and keeper, r has Q rising
 * (D = 1, Q = 0) and f has Q falling (D = 0, Q = 1). Each flop has its own supply.
 vdr pdr 0 {vdd}
-xdr clk d1 vgnd vgnd pdr pdr qdr bcr_dffcg_1
+xdr clk d1 vgnd vgnd pdr pdr qdr dffcg_split
 vdf pdf 0 {vdd}
-xdf clk d0 vgnd vgnd pdf pdf qdf bcr_dffcg_1
+xdf clk d0 vgnd vgnd pdf pdf qdf dffcg_split
 vsr psr 0 {vdd}
 xsr clk d1 vgnd vgnd psr psr qsr dffcg_plan wpe=0.84 lk=2.5
 vsf psf 0 {vdd}

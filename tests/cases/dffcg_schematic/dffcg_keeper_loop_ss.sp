@@ -1,6 +1,5 @@
 bcr_dffcg_1 keeper against the gate networks over temperature, closed loop, ss 1.6 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp 100
+* corners: ss_100C_1v60
 
 vpwr vpwr 0 1.6
 vgnd vgnd 0 0

@@ -1,8 +1,6 @@
 bcr_dffcg_1 keeper length sweep: gate against keeper, held ckg and power-up, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_schematic/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+* corners: ss_100C_1v60
+.include tests/cases/dffcg_schematic/dffcg_keeper_lk.spice
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -22,61 +20,61 @@ vclkp clkp 0 0
 vdp1 dp1 0 {vdd}
 
 * no 0.5 um point: at ss the W=0.42 hvt PMOS model fails its BSIM4 parameter check for L of 0.45 to 0.6 um
-xf025 clkf df vgnd vgnd vpwr vpwr qf025 bcr_dffcg_1 lk=0.25
+xf025 clkf df vgnd vgnd vpwr vpwr qf025 dffcg_keeper_lk lk=0.25
 cqf025 qf025 0 5f
-xs025 clks ds vgnd vgnd vpwr vpwr qs025 bcr_dffcg_1 lk=0.25
+xs025 clks ds vgnd vgnd vpwr vpwr qs025 dffcg_keeper_lk lk=0.25
 cqs025 qs025 0 5f
-xp0025 clkp vgnd vgnd vgnd vpwr vpwr qp0025 bcr_dffcg_1 lk=0.25
+xp0025 clkp vgnd vgnd vgnd vpwr vpwr qp0025 dffcg_keeper_lk lk=0.25
 cqp0025 qp0025 0 5f
-xp1025 clkp dp1 vgnd vgnd vpwr vpwr qp1025 bcr_dffcg_1 lk=0.25
+xp1025 clkp dp1 vgnd vgnd vpwr vpwr qp1025 dffcg_keeper_lk lk=0.25
 cqp1025 qp1025 0 5f
-xf100 clkf df vgnd vgnd vpwr vpwr qf100 bcr_dffcg_1 lk=1.0
+xf100 clkf df vgnd vgnd vpwr vpwr qf100 dffcg_keeper_lk lk=1.0
 cqf100 qf100 0 5f
-xs100 clks ds vgnd vgnd vpwr vpwr qs100 bcr_dffcg_1 lk=1.0
+xs100 clks ds vgnd vgnd vpwr vpwr qs100 dffcg_keeper_lk lk=1.0
 cqs100 qs100 0 5f
-xp0100 clkp vgnd vgnd vgnd vpwr vpwr qp0100 bcr_dffcg_1 lk=1.0
+xp0100 clkp vgnd vgnd vgnd vpwr vpwr qp0100 dffcg_keeper_lk lk=1.0
 cqp0100 qp0100 0 5f
-xp1100 clkp dp1 vgnd vgnd vpwr vpwr qp1100 bcr_dffcg_1 lk=1.0
+xp1100 clkp dp1 vgnd vgnd vpwr vpwr qp1100 dffcg_keeper_lk lk=1.0
 cqp1100 qp1100 0 5f
-xf150 clkf df vgnd vgnd vpwr vpwr qf150 bcr_dffcg_1 lk=1.5
+xf150 clkf df vgnd vgnd vpwr vpwr qf150 dffcg_keeper_lk lk=1.5
 cqf150 qf150 0 5f
-xs150 clks ds vgnd vgnd vpwr vpwr qs150 bcr_dffcg_1 lk=1.5
+xs150 clks ds vgnd vgnd vpwr vpwr qs150 dffcg_keeper_lk lk=1.5
 cqs150 qs150 0 5f
-xp0150 clkp vgnd vgnd vgnd vpwr vpwr qp0150 bcr_dffcg_1 lk=1.5
+xp0150 clkp vgnd vgnd vgnd vpwr vpwr qp0150 dffcg_keeper_lk lk=1.5
 cqp0150 qp0150 0 5f
-xp1150 clkp dp1 vgnd vgnd vpwr vpwr qp1150 bcr_dffcg_1 lk=1.5
+xp1150 clkp dp1 vgnd vgnd vpwr vpwr qp1150 dffcg_keeper_lk lk=1.5
 cqp1150 qp1150 0 5f
-xf200 clkf df vgnd vgnd vpwr vpwr qf200 bcr_dffcg_1 lk=2.0
+xf200 clkf df vgnd vgnd vpwr vpwr qf200 dffcg_keeper_lk lk=2.0
 cqf200 qf200 0 5f
-xs200 clks ds vgnd vgnd vpwr vpwr qs200 bcr_dffcg_1 lk=2.0
+xs200 clks ds vgnd vgnd vpwr vpwr qs200 dffcg_keeper_lk lk=2.0
 cqs200 qs200 0 5f
-xp0200 clkp vgnd vgnd vgnd vpwr vpwr qp0200 bcr_dffcg_1 lk=2.0
+xp0200 clkp vgnd vgnd vgnd vpwr vpwr qp0200 dffcg_keeper_lk lk=2.0
 cqp0200 qp0200 0 5f
-xp1200 clkp dp1 vgnd vgnd vpwr vpwr qp1200 bcr_dffcg_1 lk=2.0
+xp1200 clkp dp1 vgnd vgnd vpwr vpwr qp1200 dffcg_keeper_lk lk=2.0
 cqp1200 qp1200 0 5f
-xf250 clkf df vgnd vgnd vpwr vpwr qf250 bcr_dffcg_1 lk=2.5
+xf250 clkf df vgnd vgnd vpwr vpwr qf250 dffcg_keeper_lk lk=2.5
 cqf250 qf250 0 5f
-xs250 clks ds vgnd vgnd vpwr vpwr qs250 bcr_dffcg_1 lk=2.5
+xs250 clks ds vgnd vgnd vpwr vpwr qs250 dffcg_keeper_lk lk=2.5
 cqs250 qs250 0 5f
-xp0250 clkp vgnd vgnd vgnd vpwr vpwr qp0250 bcr_dffcg_1 lk=2.5
+xp0250 clkp vgnd vgnd vgnd vpwr vpwr qp0250 dffcg_keeper_lk lk=2.5
 cqp0250 qp0250 0 5f
-xp1250 clkp dp1 vgnd vgnd vpwr vpwr qp1250 bcr_dffcg_1 lk=2.5
+xp1250 clkp dp1 vgnd vgnd vpwr vpwr qp1250 dffcg_keeper_lk lk=2.5
 cqp1250 qp1250 0 5f
-xf300 clkf df vgnd vgnd vpwr vpwr qf300 bcr_dffcg_1 lk=3.0
+xf300 clkf df vgnd vgnd vpwr vpwr qf300 dffcg_keeper_lk lk=3.0
 cqf300 qf300 0 5f
-xs300 clks ds vgnd vgnd vpwr vpwr qs300 bcr_dffcg_1 lk=3.0
+xs300 clks ds vgnd vgnd vpwr vpwr qs300 dffcg_keeper_lk lk=3.0
 cqs300 qs300 0 5f
-xp0300 clkp vgnd vgnd vgnd vpwr vpwr qp0300 bcr_dffcg_1 lk=3.0
+xp0300 clkp vgnd vgnd vgnd vpwr vpwr qp0300 dffcg_keeper_lk lk=3.0
 cqp0300 qp0300 0 5f
-xp1300 clkp dp1 vgnd vgnd vpwr vpwr qp1300 bcr_dffcg_1 lk=3.0
+xp1300 clkp dp1 vgnd vgnd vpwr vpwr qp1300 dffcg_keeper_lk lk=3.0
 cqp1300 qp1300 0 5f
-xf400 clkf df vgnd vgnd vpwr vpwr qf400 bcr_dffcg_1 lk=4.0
+xf400 clkf df vgnd vgnd vpwr vpwr qf400 dffcg_keeper_lk lk=4.0
 cqf400 qf400 0 5f
-xs400 clks ds vgnd vgnd vpwr vpwr qs400 bcr_dffcg_1 lk=4.0
+xs400 clks ds vgnd vgnd vpwr vpwr qs400 dffcg_keeper_lk lk=4.0
 cqs400 qs400 0 5f
-xp0400 clkp vgnd vgnd vgnd vpwr vpwr qp0400 bcr_dffcg_1 lk=4.0
+xp0400 clkp vgnd vgnd vgnd vpwr vpwr qp0400 dffcg_keeper_lk lk=4.0
 cqp0400 qp0400 0 5f
-xp1400 clkp dp1 vgnd vgnd vpwr vpwr qp1400 bcr_dffcg_1 lk=4.0
+xp1400 clkp dp1 vgnd vgnd vpwr vpwr qp1400 dffcg_keeper_lk lk=4.0
 cqp1400 qp1400 0 5f
 
 * ratioed levels with ckgb held at the rails: gate pull-up against keeper NMOS,

@@ -1,8 +1,6 @@
 bcr_dfftg_1 schematic: setup sweep, D rising and D falling, tt 1.8 V 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include tests/cases/dfftg_schematic/bcr_dfftg_1.spice
-.temp 25
-.param vdd=1.8
+* corners: tt_025C_1v80
+.include cdl/bcr_dfftg_1.cdl
 .param tsu=200p
 .csparam vdd={vdd}
 

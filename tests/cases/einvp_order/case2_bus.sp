@@ -1,9 +1,7 @@
 case 2: bus bit of four drivers, one enabled, three disabled, 5 fF load, tt 1.8 V 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corners: tt_025C_1v80
 .include tests/cases/einvp_order/einvp_orders.spice
 .include build/extracted/bcr_einvp_1.spice
-.temp 25
-.param vdd=1.8
 
 vgnd vgnd 0 0
 vte1 te1 0 {vdd}

@@ -1,9 +1,7 @@
 case 3b: floating bus bit, A inputs of all four off drivers toggle ten times
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corners: tt_025C_1v80
 .include tests/cases/einvp_order/einvp_orders.spice
 .include build/extracted/bcr_einvp_1.spice
-.temp 25
-.param vdd=1.8
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vte te 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)

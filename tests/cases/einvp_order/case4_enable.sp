@@ -1,9 +1,7 @@
 case 4: enable and disable with A steady, bcr_einvp_1 both orders, 5 fF, tt 1.8 V 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corners: tt_025C_1v80
 .include tests/cases/einvp_order/einvp_orders.spice
 .include build/extracted/bcr_einvp_1.spice
-.temp 25
-.param vdd=1.8
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vlo lo 0 0

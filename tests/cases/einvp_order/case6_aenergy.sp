@@ -1,9 +1,7 @@
 case 6: energy of one rise and one fall on A of a disabled driver, Z held at a rail
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corners: tt_025C_1v80
 .include tests/cases/einvp_order/einvp_orders.spice
 .include build/extracted/bcr_einvp_1.spice
-.temp 25
-.param vdd=1.8
 vgnd vgnd 0 0
 vte0 te0 0 0
 vaoh aoh 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)

@@ -1,60 +1,4 @@
-* bcr_dffcg_1 from cdl/bcr_dffcg_1.cdl as drawn, W/L in um
-* the cdl gives no junction areas, so drains and sources carry no junction capacitance
-.subckt bcr_dffcg_1 CLK D VGND VNB VPB VPWR Q
-
-* comparator on Q
-xmnn1 xn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnn2 n Q xn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpn1 n D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpn2 n Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmno1 nmid D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmno2 nmid Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmno3 eq n nmid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpo1 po D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpo2 eq Q po VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpo3 eq n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-
-* clock gate
-xmng ckg CLK VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmpg x CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpe ckg eq x VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-
-* gated clock buffer and split keeper
-xmnb ckgb ckg VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpb ckgb ckg VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmnk ckg ckgb kn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnl kn VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.5
-xmpk ckg ckgb kp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpl kp VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2.5
-
-* input inverter
-xmnd d1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpd d1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-
-* master
-xmntm d1 ckg m1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmptm d1 ckgb m1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmnim m2 m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpim m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmnfmc m1 ckgb xmn VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmnfmd xmn m2 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmpfmc m1 ckg xmp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpfmd xmp m2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-
-* slave
-xmnts m2 ckgb s1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmpts m2 ckg s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmnis s2 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpis s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmnfsc s1 ckg xsn VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmnfsd xsn s2 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-xmpfsc s1 ckgb xsp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xmpfsd xsp s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-
-* output inverter
-xmnq Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-xmpq Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-.ends
+* W/L in um. The CDL gives no junction areas, so drains and sources carry no junction capacitance.
 
 * the drawn cell before the keeper change, for comparison: keeper inverter on ckgb
 * wpe is the eq PMOS width and lk the keeper length, the values drawn then by default
@@ -168,8 +112,8 @@ xmnq Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xmpq Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
-* the drawn cell with a split keeper, for comparison: a short device on ckgb in series with a
-* long device whose gate sits on the rail
+* the split keeper, which the decks simulate as the drawn cell: a short device on ckgb in series
+* with a long device whose gate sits on the rail
 .subckt dffcg_split CLK D VGND VNB VPB VPWR Q wpe=0.84 lk=2.5
 
 * comparator on Q

@@ -1,8 +1,7 @@
-bcr_dffcg_1 schematic: gated capture, gated hold and CLK load, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_schematic/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+bcr_dffcg_1 schematic: gated capture, gated hold and CLK load
+* corners: ss_100C_1v60 tt_025C_1v80
+.include tests/cases/dffcg_schematic/dffcg_keeper_lk.spice
+.csparam vdd={vdd}
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -12,15 +11,15 @@ vgnd vgnd 0 0
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vd d 0 pwl(0 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0 81.5n 0 81.6n {vdd} 126n {vdd} 126.1n 0 171.5n 0
 + 171.6n {vdd} 206n {vdd} 206.1n 0)
-xa clk d vgnd vgnd vpwr vpwr q bcr_dffcg_1
+xa clk d vgnd vgnd vpwr vpwr q dffcg_keeper_lk
 cq q 0 5f
 
 * D held at each level, each with its own clock source for the pin charge
 vclk1 clk1 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vclk0 clk0 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-xb1 clk1 vpwr vgnd vgnd vpwr vpwr q1 bcr_dffcg_1
+xb1 clk1 vpwr vgnd vgnd vpwr vpwr q1 dffcg_keeper_lk
 cq1 q1 0 5f
-xb0 clk0 vgnd vgnd vgnd vpwr vpwr q0 bcr_dffcg_1
+xb0 clk0 vgnd vgnd vgnd vpwr vpwr q0 dffcg_keeper_lk
 cq0 q0 0 5f
 
 .save v(clk) v(d) v(q) v(xa.ckg) v(xa.ckgb) v(xa.eq) v(xa.m1) v(xa.s1)
@@ -29,7 +28,9 @@ cq0 q0 0 5f
 .control
 set num_threads=1
 tran 5p 250n 0 20p
-let vdd = 1.6
+let half = vdd/2
+let high = vdd*0.9
+let low = vdd*0.1
 
 * Q 4 ns after each rising edge
 compose expect values 0 0 0 1 0 0 0 0 1 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0
@@ -203,12 +204,12 @@ echo "ckg_active_peak_pct = $&act_pct"
 echo "ckg_gated_peak_pct = $&gated_pct"
 
 * cycle 4 (D moved while CLK was high) and cycle 8 (D moved while CLK was low)
-meas tran t1 trig v(clk) val=0.8 td=39n fall=1 targ v(xa.ckg) val=1.44 td=39n rise=1
-meas tran t2 trig v(xa.ckg) val=0.16 td=39n rise=1 targ v(xa.ckg) val=1.44 td=39n rise=1
-meas tran t3 trig v(d) val=0.8 td=81n rise=1 targ v(xa.ckg) val=1.44 td=81n rise=1
-meas tran t4 trig v(clk) val=0.8 td=44n rise=1 targ v(xa.ckg) val=0.16 td=44n fall=1
-meas tran t5 trig v(clk) val=0.8 td=84n rise=1 targ v(q) val=0.8 td=84n rise=1
-meas tran t6 trig v(clk) val=0.8 td=44n rise=1 targ v(q) val=0.8 td=44n fall=1
+meas tran t1 trig v(clk) val=$&half td=39n fall=1 targ v(xa.ckg) val=$&high td=39n rise=1
+meas tran t2 trig v(xa.ckg) val=$&low td=39n rise=1 targ v(xa.ckg) val=$&high td=39n rise=1
+meas tran t3 trig v(d) val=$&half td=81n rise=1 targ v(xa.ckg) val=$&high td=81n rise=1
+meas tran t4 trig v(clk) val=$&half td=44n rise=1 targ v(xa.ckg) val=$&low td=44n fall=1
+meas tran t5 trig v(clk) val=$&half td=84n rise=1 targ v(q) val=$&half td=84n rise=1
+meas tran t6 trig v(clk) val=$&half td=44n rise=1 targ v(q) val=$&half td=44n fall=1
 let t1 = t1*1e12
 let t2 = t2*1e12
 let t3 = t3*1e12

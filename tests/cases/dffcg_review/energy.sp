@@ -1,8 +1,6 @@
-bcr_dffcg_1 review: energy per cycle with D equal to Q and with D toggling, and the D, Q and storage node loads of the two comparators, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+bcr_dffcg_1 review: energy per cycle with D equal to Q and with D toggling, and the D, Q and storage node loads of the two comparators
+* corners: ss_100C_1v60 tt_025C_1v80
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .csparam vdd={vdd}
 
 vgnd vgnd 0 0
@@ -16,13 +14,13 @@ vdtog dtog 0 pulse(0 {vdd} 7n 100p 100p 9.9n 20n)
 
 vcdg0 cdg0 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vpdg0 pdg0 0 {vdd}
-xdg0 cdg0 vgnd vgnd vgnd pdg0 pdg0 qdg0 bcr_dffcg_1
+xdg0 cdg0 vgnd vgnd vgnd pdg0 pdg0 qdg0 dffcg_split
 vcdg1 cdg1 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vpdg1 pdg1 0 {vdd}
-xdg1 cdg1 hi vgnd vgnd pdg1 pdg1 qdg1 bcr_dffcg_1
+xdg1 cdg1 hi vgnd vgnd pdg1 pdg1 qdg1 dffcg_split
 vcda cda 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vpda pda 0 {vdd}
-xda cda dtog vgnd vgnd pda pda qda bcr_dffcg_1
+xda cda dtog vgnd vgnd pda pda qda dffcg_split
 
 vcsg0 csg0 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vpsg0 psg0 0 {vdd}

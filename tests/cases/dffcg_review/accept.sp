@@ -1,8 +1,6 @@
-bcr_dffcg_1 review: gated capture as drawn against the plan, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 100
-.param vdd=1.6
+bcr_dffcg_1 review: gated capture as drawn against the plan
+* corners: ss_100C_1v60 tt_025C_1v80
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .csparam vdd={vdd}
 
 vpwr vpwr 0 {vdd}
@@ -16,7 +14,7 @@ vd d 0 pwl(0 0 12n 0 12.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 42n {vdd} 4
 * drawn cell, planned comparator on the drawn gate and the earlier 2.5 um keeper inverter, planned
 * cell as written, the earlier drawn cell with the planned 1.0 um keeper, split keeper (now the same
 * as drawn), the earlier drawn cell with the planned 0.42 um eq PMOS
-xd clk d vgnd vgnd vpwr vpwr qd bcr_dffcg_1
+xd clk d vgnd vgnd vpwr vpwr qd dffcg_split
 cqd qd 0 5f
 xs clk d vgnd vgnd vpwr vpwr qs dffcg_plan wpe=0.84 lk=2.5
 cqs qs 0 5f

@@ -1,8 +1,6 @@
-bcr_dfftg_1 schematic: capture, storage holds, clock-to-Q and CLK load, ss 1.6 V 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include tests/cases/dfftg_schematic/bcr_dfftg_1.spice
-.temp 100
-.param vdd=1.6
+bcr_dfftg_1 schematic: capture, storage holds, clock-to-Q and CLK load
+* corners: ss_100C_1v60 tt_025C_1v80
+.include cdl/bcr_dfftg_1.cdl
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0

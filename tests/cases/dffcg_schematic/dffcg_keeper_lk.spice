@@ -1,8 +1,8 @@
-* bcr_dffcg_1 as first planned: comparator on D, s1 and s2, a 0.42 um eq PMOS and a keeper inverter.
+* the first plan of bcr_dffcg_1: comparator on D, s1 and s2, a 0.42 um eq PMOS and a keeper inverter.
 * The drawn cell differs (see the design review, row R15). W/L in um (the kit models set scale=1u).
 * no junction areas are given in the cdl, so drain and source junctions carry no capacitance
 * lk is the keeper length; the study's pick was 3.0 (the first plan had 1.0)
-.subckt bcr_dffcg_1 CLK D VGND VNB VPB VPWR Q lk=3.0
+.subckt dffcg_keeper_lk CLK D VGND VNB VPB VPWR Q lk=3.0
 
 * comparator
 xmndb db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,8 +1,6 @@
-bcr_dffcg_1 review: CLK stopped low from the DC operating point and from a supply ramp, tt 1.8 V 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include tests/cases/dffcg_review/bcr_dffcg_1.spice
-.temp 25
-.param vdd=1.8
+bcr_dffcg_1 review: CLK stopped low from the DC operating point and from a supply ramp
+* corners: ss_100C_1v60 tt_025C_1v80
+.include tests/cases/dffcg_review/dffcg_variants.spice
 .csparam vdd={vdd}
 
 vgnd vgnd 0 0
@@ -12,27 +10,27 @@ vhi hi 0 {vdd}
 * operating point with nothing set (a), with the storage set to Q = D (e), and a supply ramp
 * from 0 V over 100 ns (r). 0 and 1 name the level of D. Every flop has its own supply.
 va0 pa0 0 {vdd}
-xa0 clk vgnd vgnd vgnd pa0 pa0 qa0 bcr_dffcg_1
+xa0 clk vgnd vgnd vgnd pa0 pa0 qa0 dffcg_split
 va1 pa1 0 {vdd}
-xa1 clk hi vgnd vgnd pa1 pa1 qa1 bcr_dffcg_1
+xa1 clk hi vgnd vgnd pa1 pa1 qa1 dffcg_split
 ve0 pe0 0 {vdd}
-xe0 clk vgnd vgnd vgnd pe0 pe0 qe0 bcr_dffcg_1
+xe0 clk vgnd vgnd vgnd pe0 pe0 qe0 dffcg_split
 ve1 pe1 0 {vdd}
-xe1 clk hi vgnd vgnd pe1 pe1 qe1 bcr_dffcg_1
+xe1 clk hi vgnd vgnd pe1 pe1 qe1 dffcg_split
 vr0 pr0 0 pwl(0 0 100n {vdd})
-xr0 clk vgnd vgnd vgnd pr0 pr0 qr0 bcr_dffcg_1
+xr0 clk vgnd vgnd vgnd pr0 pr0 qr0 dffcg_split
 vr1 pr1 0 pwl(0 0 100n {vdd})
-xr1 clk pr1 vgnd vgnd pr1 pr1 qr1 bcr_dffcg_1
+xr1 clk pr1 vgnd vgnd pr1 pr1 qr1 dffcg_split
 * clock stopped low at 15 ns after two cycles with D = Q (c), D held at 0 (c0), held at 1 (c1),
 * or rising at 900 ns while the clock stays stopped (cd)
 vclks clks 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0)
 vdlate dlate 0 pwl(0 0 900n 0 900.1n {vdd})
 vc0 pc0 0 {vdd}
-xc0 clks vgnd vgnd vgnd pc0 pc0 qc0 bcr_dffcg_1
+xc0 clks vgnd vgnd vgnd pc0 pc0 qc0 dffcg_split
 vc1 pc1 0 {vdd}
-xc1 clks hi vgnd vgnd pc1 pc1 qc1 bcr_dffcg_1
+xc1 clks hi vgnd vgnd pc1 pc1 qc1 dffcg_split
 vcd pcd 0 {vdd}
-xcd clks dlate vgnd vgnd pcd pcd qcd bcr_dffcg_1
+xcd clks dlate vgnd vgnd pcd pcd qcd dffcg_split
 cqc0 qc0 0 5f
 cqc1 qc1 0 5f
 cqcd qcd 0 5f

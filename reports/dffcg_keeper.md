@@ -2,7 +2,7 @@
 
 This study sized the keeper of bcr_dffcg_1 before the layout. It ran on an earlier schematic: the plan's comparator (an inverter on D and an AOI22 on D, `db`, `s1` and `s2`), a 0.42 um `eq` PMOS, and a keeper inverter whose two devices share one gate on `ckgb`. The drawn cell differs in all three (see the design review table, row R15). So these figures explain why the keeper is long and where it is weak. They are not figures of the drawn cell. `tests/cases/dffcg_review` and `reports/dffcg_review.md` hold the runs on the drawn circuit.
 
-The decks are in `tests/cases/dffcg_schematic`. Run them from the repository root with `ngspice -b tests/cases/dffcg_schematic/DECK.sp`. Each uses one thread. `bcr_dffcg_1.spice` is the converted netlist, with the keeper length as the subcircuit parameter `lk`. The netlist has no junction areas. ss means 1.6 V and 100 C.
+The decks are in `tests/cases/dffcg_schematic`. Run them from the repository root with `python -m bitcalm.studies.decks tests/cases/dffcg_schematic/DECK.sp` and `PDK_ROOT` set. Each uses one thread. `dffcg_keeper_lk.spice` is the converted netlist (subcircuit `dffcg_keeper_lk`), with the keeper length as the subcircuit parameter `lk`. The netlist has no junction areas. ss means 1.6 V and 100 C.
 
 ## Keeper length sweep at ss (`dffcg_keeper_ss.sp`)
 
@@ -34,7 +34,7 @@ ss at 100 C is not the worst case for the keeper. At lower temperature the hvt P
 
 The drawn cell still has 3.3 uA of margin at ss and 0 C, but only 0.1 uA at ss and −40 C. Neither ss corner nor the tt corner of the library goes below 25 C, so no sign-off run sees this. The planned fast corner, ff at −40 C, was not run.
 
-## Function at 3.0 um on the planned comparator (`dffcg_ss.sp`, `dffcg_tt.sp`)
+## Function at 3.0 um on the planned comparator (`dffcg.sp`)
 
 24 checked rising edges at 10 ns, with D toggling in 6 cycles.
 

@@ -1,10 +1,10 @@
 # bcr_dffcg_1 review of the drawn comparator, eq PMOS and keeper
 
-The cell reviewed here had a keeper inverter on `ckgb`. The review asked for the keeper's long gates to come off `ckgb`, and the drawn cell now has the split keeper (section After the keeper change). Up to that section, "drawn" means the reviewed cell with the keeper inverter. The decks `setup_ss.sp`, `dreturn_ss.sp`, `keeper_split_ss.sp`, `qload_ss.sp`, `powerup_*.sp` and `energy_*.sp` now simulate the split keeper as the drawn cell, so a rerun of them gives figures of the new cell, not the ones printed in those sections.
+The cell reviewed here had a keeper inverter on `ckgb`. The review asked for the keeper's long gates to come off `ckgb`, and the drawn cell now has the split keeper (section After the keeper change). Up to that section, "drawn" means the reviewed cell with the keeper inverter. The decks `setup_ss.sp`, `dreturn_ss.sp`, `keeper_split_ss.sp`, `qload_ss.sp`, `powerup.sp` and `energy.sp` now simulate the split keeper as the drawn cell, so a rerun of them gives figures of the new cell, not the ones printed in those sections.
 
 The drawn bcr_dffcg_1 (`cdl/bcr_dffcg_1.cdl`) departs from the plan in three ways. The comparator takes Q instead of `s1` and `s2` (a NAND2 `n = !(D & Q)` and an OAI21 `eq = !((D | Q) & n)`, ten devices at 0.42 um). The `eq` PMOS (MPE) is 0.84 um wide while the CLK PMOS stays at 0.42 um. The keeper inverter is 0.42 um wide and 2.5 um long.
 
-The CDL was converted to `tests/cases/dffcg_review/bcr_dffcg_1.spice`, which also holds the planned cell (`dffcg_plan`, comparator on `s1` and `s2`) and a split-keeper variant (`dffcg_split`) for comparison. The planned cell is simulated twice, as written (MPE 0.42 um, keeper 1.0 um) and with the drawn gate and keeper (MPE 0.84 um, keeper 2.5 um), so that the comparator change can be judged on its own. Every deck runs from the repository root with `ngspice -b tests/cases/dffcg_review/DECK.sp`, one ngspice thread, fixed time steps (2 ps or 5 ps, 20 ps for the 1 us runs) and no waveform output. Q drives 5 fF unless stated, edges are 100 ps ramps, the corners are ss (100 C, 1.6 V) and tt (25 C, 1.8 V).
+The CDL was converted to `tests/cases/dffcg_review/bcr_dffcg_1.spice`, which also holds the planned cell (`dffcg_plan`, comparator on `s1` and `s2`) and a split-keeper variant (`dffcg_split`) for comparison. The planned cell is simulated twice, as written (MPE 0.42 um, keeper 1.0 um) and with the drawn gate and keeper (MPE 0.84 um, keeper 2.5 um), so that the comparator change can be judged on its own. The decks run from the repository root with `python -m bitcalm.studies.decks tests/cases/dffcg_review/DECK.sp` and `PDK_ROOT` set, each at the corners of its `* corners:` line. The `*_extracted_*.sp` decks still name their corner themselves and run with `ngspice -b tests/cases/dffcg_review/DECK.sp`. Every run uses one ngspice thread, fixed time steps (2 ps or 5 ps, 20 ps for the 1 us runs) and no waveform output. Q drives 5 fF unless stated, edges are 100 ps ramps, the corners are ss (100 C, 1.6 V) and tt (25 C, 1.8 V).
 
 The CDL gives no junction areas, so drains and sources carry no junction capacitance in the schematic runs. Junctions and wiring roughly double the `ckg` and `ckgb` times on this cell, so two decks repeat the key cases on `build/extracted/bcr_dffcg_1.spice` (written by `signoff extract`, present after `make`).
 
@@ -12,15 +12,15 @@ The CDL gives no junction areas, so drains and sources carry no junction capacit
 
 | Deck | Run |
 |---|---|
-| `accept_ss.sp`, `accept_tt.sp` | Four captures (D moving while CLK is high and while CLK is low), then gated cycles, on six flops: drawn, planned comparator on the drawn gate, planned cell as written, drawn with a 1.0 um keeper, split keeper, drawn with a 0.42 um MPE |
+| `accept.sp` | Four captures (D moving while CLK is high and while CLK is low), then gated cycles, on six flops: drawn, planned comparator on the drawn gate, planned cell as written, drawn with a 1.0 um keeper, split keeper, drawn with a 0.42 um MPE |
 | `accept_extracted_ss.sp` | The same stimulus on the extracted cell |
 | `qload_ss.sp` | Q at 50 fF, one capture with a CLK high phase of 0.3 to 3.0 ns, drawn against planned comparator |
 | `setup_ss.sp` | D moves away from Q 2.0 ns before to 0.6 ns after the CLK rising edge, drawn against planned comparator |
 | `dreturn_ss.sp` | D differs from Q through the low phase and returns to Q 4.9 ns before to 0.6 ns after the rising edge |
 | `setup_extracted_ss.sp` | Setup and return cases on the extracted cell |
 | `keeper_split_ss.sp` | Setup and return cases, drawn keeper against split keeper |
-| `powerup_ss.sp`, `powerup_tt.sp` | CLK low from the DC operating point, from a 100 ns supply ramp, and stopped low after two cycles, 1 us each |
-| `energy_ss.sp`, `energy_tt.sp` | Supply energy per cycle with D equal to Q and with D toggling, CLK pin charge, comparator pin loads |
+| `powerup.sp` | CLK low from the DC operating point, from a 100 ns supply ramp, and stopped low after two cycles, 1 us each |
+| `energy.sp` | Supply energy per cycle with D equal to Q and with D toggling, CLK pin charge, comparator pin loads |
 
 ## Acceptance run
 
@@ -38,7 +38,7 @@ At ss the drawn cell captures all four edges. `ckg` rises while CLK is low with 
 
 The figure quoted with the change (`ckg` above 0.8 V about 1 ns after D at ss) matches the extracted cell (1.09 to 1.25 ns). The schematic gives about half of that.
 
-The same deck confirms why the keeper and MPE were changed. With the planned 1.0 um keeper, `ckg` peaks at 0.28 V (ss) and 0.30 V (tt) with the planned 0.42 um MPE, and at 0.42 V (ss) and 0.41 V (tt) with the drawn 0.84 um MPE. Neither captures at either corner. With the 2.5 um keeper and a 0.42 um MPE the cell captures, but D to `ckg` at 0.8 V takes 1.19 to 1.21 ns at ss, twice the drawn figure. The CLK pin load is unchanged by all three changes (0.81 fF at ss and 0.87 fF at tt in `energy_*.sp`, charge over a rising edge in a gated cycle).
+The same deck confirms why the keeper and MPE were changed. With the planned 1.0 um keeper, `ckg` peaks at 0.28 V (ss) and 0.30 V (tt) with the planned 0.42 um MPE, and at 0.42 V (ss) and 0.41 V (tt) with the drawn 0.84 um MPE. Neither captures at either corner. With the 2.5 um keeper and a 0.42 um MPE the cell captures, but D to `ckg` at 0.8 V takes 1.19 to 1.21 ns at ss, twice the drawn figure. The CLK pin load is unchanged by all three changes (0.81 fF at ss and 0.87 fF at tt in `energy.sp`, charge over a rising edge in a gated cycle).
 
 The planned comparator on the drawn gate gives the same `ckg` times within 25 ps. Its CLK to Q is 486 / 1004 ps at ss and 286 / 550 ps at tt, because its inputs load `s1` and `s2`. Comparing Q instead saves 69 / 78 ps at ss and 36 / 44 ps at tt.
 
@@ -91,7 +91,7 @@ D edges kick Q through the comparator gates of the drawn cell by 14 to 35 mV (un
 
 ## Stopped clock and power-up
 
-| Case (`powerup_ss.sp`, `powerup_tt.sp`) | ss | tt |
+| Case (`powerup.sp`) | ss | tt |
 |---|---|---|
 | Operating point, CLK low, D = Q = 0 | `ckg` 0.725 V, `ckgb` 0.584 V (a metastable solution), at VPWR before 100 ns | `ckg` at VPWR |
 | Operating point, CLK low, D = Q = 1 | `ckg` at VPWR | `ckg` at VPWR |
@@ -107,14 +107,14 @@ The keeper holds `ckg` at a rail in every case. A clock stopped low after runnin
 
 | Quantity | Drawn | Planned comparator on the drawn gate | Deck |
 |---|---|---|---|
-| Comparator load on Q, D at 0 / 1 | 1.71 / 1.72 fF (ss), 1.77 / 1.79 fF (tt) | none | `energy_*.sp` |
-| Comparator load on `s1`, `s2` | none | 0.65 to 1.06 fF, 0.89 to 1.04 fF | `energy_*.sp` |
-| Comparator load on D | 1.90 / 1.91 fF (ss) | 2.07 / 1.64 fF (ss) | `energy_ss.sp` |
-| CLK to Q at 5 fF, ss | 417 / 926 ps | 486 / 1004 ps | `accept_ss.sp` |
+| Comparator load on Q, D at 0 / 1 | 1.71 / 1.72 fF (ss), 1.77 / 1.79 fF (tt) | none | `energy.sp` |
+| Comparator load on `s1`, `s2` | none | 0.65 to 1.06 fF, 0.89 to 1.04 fF | `energy.sp` |
+| Comparator load on D | 1.90 / 1.91 fF (ss) | 2.07 / 1.64 fF (ss) | `energy.sp` |
+| CLK to Q at 5 fF, ss | 417 / 926 ps | 486 / 1004 ps | `accept.sp` |
 | CLK to Q at 50 fF, ss | 876 / 1161 ps | 938 / 1250 ps | `qload_ss.sp` |
 | Setup at ss, D rising / falling | 900 / 1180 ps | 880 / 1160 ps | `setup_ss.sp` |
-| VPWR energy per 10 ns cycle, D = Q | 0.028 fJ (ss), 0.011 fJ (tt) | 0.028 fJ (ss), 0.011 fJ (tt) | `energy_*.sp` |
-| VPWR energy per cycle, D toggling every cycle | 100.3 fJ (ss), 135.9 fJ (tt) | 100.3 fJ (ss), 135.8 fJ (tt) | `energy_*.sp` |
+| VPWR energy per 10 ns cycle, D = Q | 0.028 fJ (ss), 0.011 fJ (tt) | 0.028 fJ (ss), 0.011 fJ (tt) | `energy.sp` |
+| VPWR energy per cycle, D toggling every cycle | 100.3 fJ (ss), 135.9 fJ (tt) | 100.3 fJ (ss), 135.8 fJ (tt) | `energy.sp` |
 | Spurious `ckg` cycle after a capture at 50 fF | high phase up to 0.7 ns full swing, partial to 1.2 ns, up to +28 fJ | partial only, up to +4 fJ | `qload_ss.sp` |
 
 The planned cell as written draws 0.022 fJ (ss) and 0.017 fJ (tt) per gated cycle, but it never captures. The comparator on Q also makes the routed Q net an input of the gate. Crosstalk onto Q in the block, or the 0.88 fF from Q to `ckg` and 0.59 fF from Q to `eq` inside the extracted cell, can now lower `eq` in a gated cycle. A Q disturbance raises `ckg` and opens the master onto a D that equals Q, so the cost is energy, as in the heavy-load case.
@@ -142,7 +142,7 @@ Accept with conditions. The comparator on Q (change 1) and the 0.84 um MPE (chan
 
 The drawn cell now has the split keeper. MNK and MPK (0.42 by 0.15 um) are switched by `ckgb` and sit in series with MNL and MPL (0.42 by 2.5 um), whose gates are tied to VPWR and VGND (internal nets `kn` and `kp`). `build/extracted/bcr_dffcg_1.spice` was extracted from this layout. It holds the same 39 devices as `cdl/bcr_dffcg_1.cdl` with the same connections and sizes, and it was used as found, not rebuilt.
 
-`bcr_dffcg_1` in `bcr_dffcg_1.spice` now follows the CDL device for device and takes no parameters. It is therefore the same circuit as `dffcg_split`, and the two give identical figures in `accept_*.sp`. The previous drawn cell, with the keeper inverter on `ckgb`, is kept as `dffcg_inv` with the `wpe` and `lk` parameters, and the 1.0 um keeper and 0.42 um MPE flops of `accept_*.sp` now instantiate it. They reproduce the earlier figures. With the 1.0 um keeper `ckg` peaks at 0.42 V (ss) and 0.41 V (tt) and nothing is captured, and with the 0.42 um MPE D to `ckg` at 0.8 V takes 1.19 to 1.21 ns at ss.
+`bcr_dffcg_1` in `bcr_dffcg_1.spice` now follows the CDL device for device and takes no parameters. It is therefore the same circuit as `dffcg_split`, and the two give identical figures in `accept.sp`. The previous drawn cell, with the keeper inverter on `ckgb`, is kept as `dffcg_inv` with the `wpe` and `lk` parameters, and the 1.0 um keeper and 0.42 um MPE flops of `accept.sp` now instantiate it. They reproduce the earlier figures. With the 1.0 um keeper `ckg` peaks at 0.42 V (ss) and 0.41 V (tt) and nothing is captured, and with the 0.42 um MPE D to `ckg` at 0.8 V takes 1.19 to 1.21 ns at ss.
 
 Four decks were added. `accept_extracted_tt.sp` and `setup_extracted_tt.sp` repeat the ss decks at tt. The tt setup sweep uses 100 ps steps from 1.8 to 0.4 ns, because the ss sweep jumps from 1.0 ns to 100 ps. `dreturn_extracted_ss.sp` and `dreturn_extracted_tt.sp` follow `dreturn_ss.sp` on the extracted cell with 10 ps steps where the cut `ckg` ends near its trip point and from 50 ps before to 100 ps after the edge, and they also print `ckgb` at the edge. The old keeper had no internal nets, so no deck named one. The D-return decks set `kn` and `kp` to their rails in `.nodeset`.
 
@@ -150,14 +150,14 @@ Times are 50% to 50% unless marked 90%. The hold is the least time after the edg
 
 | Quantity | Decks | Extracted, ss, before the change | Extracted, ss | Extracted, tt | Schematic, ss | Schematic, tt |
 |---|---|---|---|---|---|---|
-| Captures of the four D edges | `accept_extracted_*.sp`, `accept_*.sp` | not in the report | all four | all four | all four | all four |
-| `ckg` peak in the gated cycles | `accept_extracted_*.sp`, `accept_*.sp` | not in the report | 16 mV | 13 mV | 21 mV | 18 mV |
-| D edge to `ckg` at VDD/2, D falling / rising | `accept_extracted_*.sp`, `accept_*.sp` | 1250 / 1086 ps | 1163 / 973 ps | 804 / 705 ps | 554 / 490 ps | 391 / 352 ps |
-| D edge to `ckg` at 90%, D falling / rising | `accept_extracted_*.sp`, `accept_*.sp` | 2.69 / 2.59 ns | 1.86 / 1.74 ns | 1.23 / 1.16 ns | 755 / 724 ps | 510 / 492 ps |
-| CLK fall to `ckg` at VDD/2 / 90% (D moved while CLK was high) | `accept_extracted_*.sp`, `accept_*.sp` | 1.03 / 2.53 ns | 0.93 / 1.70 ns | 0.69 / 1.14 ns | 463 / 696 ps | 343 / 483 ps |
-| CLK rise to `ckg` fall | `accept_extracted_*.sp`, `accept_*.sp` | 149 to 154 ps | 154 to 159 ps | 85 to 88 ps | 80 to 86 ps | 49 to 52 ps |
-| `ckg` to `ckgb`, `ckgb` rising / falling | `accept_extracted_*.sp`, `accept_*.sp` | 700 / 858 ps | 332 / 379 ps | 187 / 158 ps | 113 / 115 ps | 64 / 49 ps |
-| CLK to Q, Q rising / falling | `accept_extracted_*.sp`, `accept_*.sp` | 776 / 1526 ps | 767 / 1039 ps | 440 / 568 ps | 404 / 501 ps | 242 / 290 ps |
+| Captures of the four D edges | `accept_extracted_*.sp`, `accept.sp` | not in the report | all four | all four | all four | all four |
+| `ckg` peak in the gated cycles | `accept_extracted_*.sp`, `accept.sp` | not in the report | 16 mV | 13 mV | 21 mV | 18 mV |
+| D edge to `ckg` at VDD/2, D falling / rising | `accept_extracted_*.sp`, `accept.sp` | 1250 / 1086 ps | 1163 / 973 ps | 804 / 705 ps | 554 / 490 ps | 391 / 352 ps |
+| D edge to `ckg` at 90%, D falling / rising | `accept_extracted_*.sp`, `accept.sp` | 2.69 / 2.59 ns | 1.86 / 1.74 ns | 1.23 / 1.16 ns | 755 / 724 ps | 510 / 492 ps |
+| CLK fall to `ckg` at VDD/2 / 90% (D moved while CLK was high) | `accept_extracted_*.sp`, `accept.sp` | 1.03 / 2.53 ns | 0.93 / 1.70 ns | 0.69 / 1.14 ns | 463 / 696 ps | 343 / 483 ps |
+| CLK rise to `ckg` fall | `accept_extracted_*.sp`, `accept.sp` | 149 to 154 ps | 154 to 159 ps | 85 to 88 ps | 80 to 86 ps | 49 to 52 ps |
+| `ckg` to `ckgb`, `ckgb` rising / falling | `accept_extracted_*.sp`, `accept.sp` | 700 / 858 ps | 332 / 379 ps | 187 / 158 ps | 113 / 115 ps | 64 / 49 ps |
+| CLK to Q, Q rising / falling | `accept_extracted_*.sp`, `accept.sp` | 776 / 1526 ps | 767 / 1039 ps | 440 / 568 ps | 404 / 501 ps | 242 / 290 ps |
 | Setup, D rising | `setup_extracted_*.sp` | 1.7 to 1.8 ns | 1.4 to 1.5 ns | 0.8 to 0.9 ns | not rerun | not rerun |
 | Setup, D falling | `setup_extracted_*.sp` | 2.2 to 2.4 ns | 1.6 to 1.7 ns | 1.0 to 1.1 ns | not rerun | not rerun |
 | D falling back to Q, first return at which Q takes the earlier D | `dreturn_extracted_*.sp`, `setup_extracted_*.sp` | not in the report | 20 ps after the edge | at the edge | not rerun | not rerun |
@@ -180,7 +180,7 @@ When D returns to Q while `ckg` is still rising, `ckg` peaks at 0.21 to 0.96 V (
 
 ### Not rerun
 
-- `setup_ss.sp`, `dreturn_ss.sp`, `keeper_split_ss.sp`, `qload_ss.sp`, `powerup_*.sp` and `energy_*.sp`. They include `bcr_dffcg_1.spice`, so their drawn flops now simulate the split keeper, while the drawn-cell figures in the earlier sections belong to the keeper inverter (now `dffcg_inv`). `keeper_split_ss.sp` now compares two identical cells.
+- `setup_ss.sp`, `dreturn_ss.sp`, `keeper_split_ss.sp`, `qload_ss.sp`, `powerup.sp` and `energy.sp`. They include `bcr_dffcg_1.spice`, so their drawn flops now simulate the split keeper, while the drawn-cell figures in the earlier sections belong to the keeper inverter (now `dffcg_inv`). `keeper_split_ss.sp` now compares two identical cells.
 - The extracted cell at power-up, under a stopped clock, with Q at 50 fF, and for energy and pin loads.
 - The ff corner, mismatch, slow D and CLK edges and D pulses that both start and end inside the low phase.
 - Setup and hold by the characteriser's bisection. The figures above come from fixed sweeps with 100 ps steps for setup and 10 ps steps for hold.
