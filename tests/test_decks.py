@@ -80,8 +80,11 @@ def test_own_corners_limit_the_plan(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(BODY)
     assert [c.name for _, c in decks.plan([deck])] == ["ss_100C_1v60"]
-    assert [c.name for _, c in decks.plan([deck], ["tt_025C_1v80", "ss_n40C_1v60"])] == ["tt_025C_1v80", "ss_n40C_1v60"]
+    assert [c.name for _, c in decks.plan([deck], ["ss_100C_1v60"])] == ["ss_100C_1v60"]
+    with pytest.raises(decks.DeckError, match="written for ss_100C_1v60, not tt_025C_1v80"):
+        decks.plan([deck], ["tt_025C_1v80", "ss_100C_1v60"])
     deck.write_text(BODY.replace("* corners: ss_100C_1v60\n", ""))
+    assert [c.name for _, c in decks.plan([deck], ["ss_n40C_1v60", "tt_025C_1v80"])] == ["ss_n40C_1v60", "tt_025C_1v80"]
     assert [c.name for _, c in decks.plan([deck])] == ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
 
 

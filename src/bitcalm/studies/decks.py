@@ -8,7 +8,8 @@ this machine, and relative paths in `.include` and `.lib` lines are read from th
 An included `.cdl` file, such as `cdl/bcr_dffcg_1.cdl`, is the cell's schematic: the run reads a
 copy whose MOS lines are instances of the kit's device subcircuits, so a deck can simulate the
 schematic under the cell's own name without a second netlist of it.
-A comment line `* corners: NAME ...` limits a deck to those corners; otherwise it runs at all.
+A comment line `* corners: NAME ...` limits a deck to those corners, because it holds figures or
+thresholds written for them; otherwise it runs at all.
 
 Each run works in its own folder, build/studies/DECK/CORNER, with one ngspice thread.
 """
@@ -106,8 +107,12 @@ def plan(decks, names=None, table=None):
         path = Path(deck)
         if not path.is_file():
             raise DeckError(f"{deck}: no such deck")
-        wanted = names or own_corners(path.read_text())
-        for corner in corners.pick(wanted, table):
+        own = own_corners(path.read_text())
+        if names and own:
+            foreign = [name for name in names if name not in own]
+            if foreign:
+                raise DeckError(f"{deck} is written for {', '.join(own)}, not {', '.join(foreign)}")
+        for corner in corners.pick(names or own, table):
             runs.append((path, corner))
     return runs
 
