@@ -135,7 +135,7 @@ The second review of the plan found the following cases. Each holds for the plan
      - Not built yet. Kept open by ``bitcalm:spec:hazard_false_edges``, ``bitcalm:spec:hazard_missing_edges``, ``bitcalm:spec:hazard_cases`` and ``bitcalm:spec:hazard_ckg_glitch``. One run on the extracted bcr_dffcg_1 did not show the false capture: with a 1.5 ns CLK fall, and with a 1.5 ns D edge in the low phase, Q stayed below 3.3 mV until the next rising edge at ss and tt (``tests/cases/dffcg_slow_clock_fall_ss.sp`` and ``_tt.sp``). Only the fast D edge with a slow CLK and the slow D with a slow CLK were run, at one low-phase width and one load, so the bench's sweep is still needed.
    * - S3
      - In the family block the bcr_ebufn_1 output drivers, enabled by the registered ``roe``, follow the internal readback bus. If the sixteen bcr_einvp_1 enables also include ``roe``, all sixteen are off while ``roe`` is low. The four internal bus nets then float into the bcr_ebufn_1 input inverters, settle near mid-supply and draw static current whenever readback is off, which is nearly always. Logic simulation still sees ``rdata`` as Z and passes, and the energy rows test single flops only.
-     - yes. ``tests/cases/floating_bus.sp`` (tt, 20 ms) puts four disabled extracted bcr_einvp_1 on one net into a kit inv_1. The net settles at 0.89 V within 1 ms and the supply draws 4.1 uA.
+     - yes. ``tests/cases/floating_bus.sp`` (tt_025C_1v80, 20 ms) puts four disabled extracted bcr_einvp_1 on one net into a kit inv_1. The net settles at 0.89 V within 1 ms and the supply draws 3.9 uA (4.1 uA in the deck's first run, which took ngspice's default of 27 C).
      - In the family stage the bcr_einvp_1 enables must decode the registered ``rsel`` alone, so exactly one driver per internal bit is always on. Only bcr_ebufn_1 may use ``roe``. The block testbench must check that the internal bus is never Z.
      - Not built yet. Kept open by ``plan:cell:bcr_ebufn_1`` and ``plan:block:cfgreg16_mapping``.
 
