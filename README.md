@@ -19,6 +19,18 @@ make test   # runs pytest and the sign-off, then prints the open items
 
 The machine must provide Magic, Netgen, ngspice, KLayout, the sky130A process kit under `$PDK_ROOT`, and `signoff`, the sign-off command that this project needs. `signoff run signoff/bitcalm.toml` judges the library. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet, which `make test` prints.
 
+## Study decks
+
+The ngspice decks under `tests/cases` are written without a corner. One command reruns any of them from the repository root, with `PDK_ROOT` set to the folder that holds the sky130A kit:
+
+```
+python -m bitcalm.studies.decks tests/cases/dffcg_review/accept.sp tests/cases/einvp_order/case2_bus.sp
+```
+
+The corners are the `[[corner]]` entries of `signoff/bitcalm.limits.toml`. The command places a deck at a corner by inserting the kit's model section, `.temp` and `.param vdd` after the title line, and it refuses a deck that has its own `.lib`, `.temp` or `.param vdd`. A deck runs at the corners named in its `* corners:` line, or at every corner of the table if it has no such line. `--corner NAME`, given once or more, runs the named corners instead, and the command refuses a deck whose `* corners:` line leaves one of them out, because such a deck holds figures or thresholds of its own corners. `-j N` limits the number of ngspice runs at once. Kit files are included as `$PDK_ROOT/$PDK/...`, other relative paths are read from the repository root, and an included `.cdl` file from `cdl/` is simulated as the cell's schematic. Each run works in `build/studies/DECK/CORNER`, and the command prints the output of every run under a line that names the deck and the corner.
+
+Decks that include a netlist from `build/extracted` need `make` to have run first. The `*_extracted_*.sp` decks of `tests/cases/dffcg_review` and `tests/cases/dffcg_slow_clock_fall_*.sp` still name their own corner and run with `ngspice -b` from the repository root.
+
 ## Cells
 
 | Cell | Function | Sites | Nearest hd cell | State |
@@ -26,13 +38,15 @@ The machine must provide Magic, Netgen, ngspice, KLayout, the sky130A process ki
 | bcr_einvp_1 | Z = !A while TE is high, else high impedance | 5 | einvp_1 (5 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
 | bcr_mux2_1 | X = S ? A1 : A0 | 10 | mux2_1 (9 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
 | bcr_dfftg_1 | Q takes D at each rising edge of CLK | 16 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
-| bcr_dffcg_1 | as bcr_dfftg_1; the inner clock runs only while D differs from Q | 34 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
+| bcr_dffcg_1 | as bcr_dfftg_1; the inner clock runs only while D differs from Q | 27 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic at all three corners |
 
-The family cells are listed in `signoff/pending` until they are drawn. bcr_dffcg_1 is twice the kit flop's width: its comparator takes about 8 sites and its clock gate, with the 2.5 um keeper devices, about 12.
+The family cells are listed in `signoff/pending` until they are drawn.
+
+bcr_dffcg_1 takes 27 sites against the 24 that its plan set. The transmission-gate core and the output inverter, as in bcr_dfftg_1, take 14 of them, the comparator 7, and the clock gate with its conditional keeper and the `ckgb` inverter the rest. Three things set the count. The comparator, the clock gate and the core are three diffusion regions, because the clock gate's PMOS share node `x` on both sides of `ckg` and the comparator's nodes fit neither neighbour. Every met1 track is taken over the clock gate (Q and D pass to the comparator, `ckg`, and `ckgb` to the keeper), so CLK's pin reaches up beside the `ckgb` track for the router, which moves the VPWR contact and the `ckgb` inverter about 0.08 um further from CLK. The pads of the keeper gate and of the `ckgb` inverter stand beside their gates, a poly space from CLK. The numbers are in `src/bitcalm/cells/dffcg_1.py`.
 
 ## Layout conventions
 
-Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. bcr_dffcg_1 runs the same core on `ckg` and `ckgb`, and adds a fifth track under them that carries Q back to the comparator; D crosses the clock gate on the latch-node track. `ckg` reaches the gates it drives through a single mcon on its drain strap. The inner nets `ckg`, `ckgb`, `eq` and `x` carry plain labels, so that benches can probe them. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
+Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. bcr_dffcg_1 runs the same core on `ckg` and `ckgb`, with `ckg` on the middle track alone and `ckgb` on the two outer tracks, joined at the `ckgb` inverter's output strap, so that `ckg` leaves the clock gate on one track. A fifth track under them carries Q back to the comparator, and D crosses the clock gate on the latch-node track. `ckg` reaches the gates it drives through a single mcon on its drain strap, and the two `x` contacts of the clock gate are joined by li1 along the top of the cell, over a `ckg` contact drawn low in the 0.84 um `eq` PMOS. The inner nets `ckg`, `ckgb`, `eq`, `x` and `kn` carry plain labels, so that benches can probe them. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
 
 ## Repository
 
