@@ -29,7 +29,7 @@ python -m bitcalm.studies.decks tests/cases/dffcg_review/accept.sp tests/cases/e
 
 The corners are the `[[corner]]` entries of `signoff/bitcalm.limits.toml`. The command places a deck at a corner by inserting the kit's model section, `.temp` and `.param vdd` after the title line, and it refuses a deck that has its own `.lib`, `.temp` or `.param vdd`. A deck runs at the corners named in its `* corners:` line, or at every corner of the table if it has no such line. `--corner NAME`, given once or more, runs the named corners instead, and the command refuses a deck whose `* corners:` line leaves one of them out, because such a deck holds figures or thresholds of its own corners. `-j N` limits the number of ngspice runs at once. Kit files are included as `$PDK_ROOT/$PDK/...`, other relative paths are read from the repository root, and an included `.cdl` file from `cdl/` is simulated as the cell's schematic. Each run works in `build/studies/DECK/CORNER`, and the command prints the output of every run under a line that names the deck and the corner.
 
-Decks that include a netlist from `build/extracted` need `make` to have run first. The `*_extracted_*.sp` decks of `tests/cases/dffcg_review` and `tests/cases/dffcg_slow_clock_fall_*.sp` still name their own corner and run with `ngspice -b` from the repository root.
+Decks that include a netlist from `build/extracted` need `make` to have run first. The review cases of the drawn bcr_dffcg_1 are `tests/cases/dffcg_extracted/*.sp`, which run on its extracted netlist at all three corners.
 
 ## Cells
 
