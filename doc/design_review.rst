@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, and R14 and R15 from the reviews of the two changes made to the plan so far. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17, R21 and R22 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -28,8 +28,8 @@ Findings
      - high
      - A master built from a TG, an inverter and a feedback TG to the same node has one inversion in its loop, so ``m1`` settles at the trip point when CLK rises. The slave, the gated core and the latch had the same loop.
      - Every storage loop is an inverter and a clocked inverter, and each output inverter is driven from a named node.
-     - ``signoff`` ``logic`` on every sequential cell at tt and ss.
-     - In part. ``logic`` passes on the extracted bcr_dfftg_1 and bcr_dffcg_1 at tt and ss (48 steps each). bcr_dlatch_1 follows with the family stage.
+     - ``signoff`` ``logic`` on every sequential cell at every corner.
+     - In part. ``logic`` passes on the extracted bcr_dfftg_1 and bcr_dffcg_1 at all three corners. bcr_dlatch_1 follows with the family stage.
    * - R3
      - medium
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
@@ -71,7 +71,7 @@ Findings
      - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.
      - The bound is 0.7, which needs CLK wiring under about 0.4 fF, with the arithmetic in the architecture, section Sign-off. Devices are not shrunk for it.
      - The ``gated_over_kit_a0p1`` figure of the clock-energy bench.
-     - Not yet, with the clock-energy bench. The drawn bcr_dffcg_1 has 0.41 fF of CLK wiring, the sum of the coupling capacitors on CLK in its extracted netlist, and its CLK pin is the poly pad alone.
+     - Not yet, with the clock-energy bench. The redrawn bcr_dffcg_1 has 0.46 fF of CLK wiring (the first drawn cell 0.41 fF), the sum of the coupling capacitors on CLK in its extracted netlist. Its CLK pin now reaches up beside the ``ckgb`` track so that the router can land on it. ``tests/cases/dffcg_extracted/energy.sp`` gives a CLK pin of 1.34 fF at tt against 2.04 fF for dfxtp_1, charge over swing on the rising edge of a gated cycle, which puts the clock-supply ratio at about 0.65.
    * - R10
      - medium
      - The first order of work put about a dozen deliverables into its first step, and two other steps each held far more than three hours of work.
@@ -87,9 +87,9 @@ Findings
    * - R12
      - medium
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
-     - A weak keeper inverter drives ``ckg`` from ``ckgb``. A static NOR was rejected because it captures while CLK is low when D returns to Q.
+     - A keeper from ``ckgb`` back to ``ckg``, now the conditional keeper of R16. A static NOR was rejected because it captures while CLK is low when D returns to Q.
      - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
-     - In part. The keeper is drawn, split as R15 describes, and ``logic`` passes on the extracted cell at tt and ss. The review deck ``powerup.sp`` ran the stopped-clock and power-up cases on the schematic with the keeper inverter that came before, not on the drawn keeper. The hazard bench's cases wait for it.
+     - In part. The conditional keeper is drawn and ``logic`` passes on the extracted cell at all three corners. ``tests/cases/dffcg_extracted/stopped.sp`` and ``powerup.sp`` ran both cases on the extracted cell at all three corners (``reports/dffcg_review.md``): stopped low or high for 1 us, ``ckg`` holds VGND and Q holds. The hazard bench's cases wait for it.
    * - R13
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
@@ -107,7 +107,80 @@ Findings
      - The planned bcr_dffcg_1, with a 0.42 um ``eq`` PMOS and a 1.0 um keeper inverter, never captures: the keeper NMOS holds ``ckg`` near 0.3 V at tt and ss against the two series PMOS. A keeper long enough to lose (2.5 um) puts 2.1 um² of gate on ``ckgb``, which then lags ``ckg`` by 0.7 to 0.86 ns on the extracted cell at ss, sets a 2.4 ns setup, and leaves a full Q pulse inside the hold window.
      - The ``eq`` PMOS is 0.84 um. The keeper is split: 0.42 by 0.15 um switches on ``ckgb`` in series with 0.42 by 2.5 um devices whose gates are tied to the opposite rails. The comparator takes Q (a NAND2 and an OAI21) instead of ``s1`` and ``s2``. Section Clock gate of bcr_dffcg_1 gives the review and its conditions.
      - ``logic`` on the extracted cell at tt and ss, and the decks in ``tests/cases/dffcg_review`` on the extracted cell, run from the repository root after ``make``.
-     - Yes. The conditions on the hazard bench wait for it.
+     - Yes for the first drawn cell, whose figures ``reports/dffcg_review.md`` keeps. The split keeper has since been replaced by the conditional keeper (R16). The conditions on the hazard bench wait for it.
+
+   * - R16
+     - high
+     - At ss, 1.6 V and −40 C (the kit's ss_n40C_1v60 corner) the always-on keeper of the first drawn bcr_dffcg_1 beats the two series hvt PMOS, ``ckg`` never rises and Q never takes D. ``signoff run --only logic`` with that corner: 26 of 48 steps differ. Neither corner locked before went below 25 C.
+     - The lock adds the corner ss_n40C_1v60. The keeper becomes conditional: its NMOS on ``ckgb`` reaches VGND through an NMOS on ``eq`` (MNE), its PMOS on ``ckgb`` is sourced from ``x``, every keeper device is of least size and the 2.5 um devices go.
+     - ``logic`` on bcr_dffcg_1 at all three corners.
+     - Yes. ``signoff run --only logic`` passes every cell at all three corners, and the pending row for the cold corner is dropped. The review cases of ``tests/cases/dffcg_extracted`` capture at ss_n40C_1v60 in every deck (``reports/dffcg_review.md``).
+   * - R17
+     - high
+     - On the extracted first drawn cell at tt, 200 cycles at 10 ns, a data change cost about 160 fJ against 40 fJ for bcr_dfftg_1 and 43 fJ for dfxtp_1, so the gated flop cost more than dfxtp_1 above an activity of about 0.38. The keeper contest during the slow rise of ``ckg`` was held to be most of it.
+     - The conditional keeper. A stretch row bounds the clock energy against dfxtp_1 at activity 0.5.
+     - The clock-energy bench at activity 0.5.
+     - Not yet, with the clock-energy bench. On the extracted redrawn cell (``tests/cases/dffcg_extracted/energy.sp``, 100 cycles) a data change costs 131.5 fJ at tt against 47.1 fJ for dfxtp_1, 2.79 times at every corner, and the cell costs more than dfxtp_1 above an activity of 0.52 to 0.54. The contest is gone, but most of the cost stays (R27).
+   * - R21
+     - medium
+     - A CLK low phase of 880 ps (ss, −40 C, schematic) lifts ``ckg`` to 1.21 V and Q does not take D, while 900 ps captures. The low-phase-width group counted this as a missing edge with D far outside the window.
+     - Cases below the corner's Liberty minimum low pulse width are excused from the missing-edge count but still count false edges and runts, and a test holds that Liberty figure above the simulated threshold.
+     - The hazard bench's low-phase group and its classifier test.
+     - Not yet, with the hazard bench and the flop characterisation. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
+   * - R22
+     - medium
+     - With the conditional keeper, a 650 ps D pulse in the low phase latches ``ckg`` high until the next rising edge, and power-up with CLK low can settle with ``ckg`` high, both correctly, yet the glitch row read them as 50 to 100% excursions.
+     - A gated cycle is a CLK low phase after the first rising edge with D equal to Q throughout. High-phase pulses stay in.
+     - The classifier test on hand-built waveforms.
+     - Not yet, with the hazard bench. The extracted redrawn cell latches ``ckg`` high after power-up with CLK low and after long low-phase D pulses, and its ``ckg`` peak in gated cycles is 16 to 25 mV (``reports/dffcg_review.md``).
+   * - R24
+     - high
+     - CLK fall to ``ckg`` at 90% is over the 1 ns goal at ss. Schematic with wiring estimates: 1.40 / 1.49 ns at ss_n40C_1v60. Extracted redrawn cell (``capture.sp``): 1.17 / 1.08 ns at ss_n40C_1v60 and 1.01 / 0.93 ns at ss_100C_1v60, D rose / fell while CLK was high. Setup, which follows the same rise, is 1.03 / 1.21 ns at ss_n40C_1v60 (``setup.sp``), also over its 1 ns goal.
+     - The reviewer proposed MPG at 0.84 um and MPE at 1.26 um (0.83 / 0.88 ns on the schematic). Not taken in this change: MPG is on the CLK pin, and the trade against the clock energy that the specification binds waits for the clock-energy bench.
+     - ``capture.sp`` and ``setup.sp`` on the extracted cell; the characteriser's setup search.
+     - Measured and missed; the goal stands open.
+   * - R25
+     - high
+     - CLK to Q falling is 2.2 to 2.4 times that of bcr_dfftg_1 on the extracted redrawn cell (1007 against 417 ps at ss_n40C_1v60, ``capture.sp``), against a goal of 1.5 times. The slave's NMOS pass device and its feedback PMOS sit on ``ckgb``, two stages behind CLK. No ``ckgb`` inverter size in the review's study got below 1.95 times.
+     - The reviewer proposed MNTS and MPFSC on CLK, which gives 1.09 to 1.10 times on the schematic and puts two more gates on the CLK pin. Not taken in this change, for the same reason as R24; the rising figure, 1.23 to 1.29 times, meets the goal.
+     - ``capture.sp`` on the extracted cell and the kit comparison's delay ratio.
+     - Measured and missed; the goal stands open.
+   * - R26
+     - medium
+     - The review found no hold race with the least-size ``ckgb`` inverter on the schematic, and a candidate with the slave on CLK gave a 13.8% runt 30 ps before the edge.
+     - The inverter stays at least size, subject to the extracted cell.
+     - ``dreturn.sp`` on the extracted cell and the hazard bench's fine sweep.
+     - Yes. On the extracted redrawn cell Q crosses VDD/2 at most once in every D-return run at all three corners, and moves at most 44 mV without a capture; ``ckgb`` lags ``ckg`` by 305 to 360 ps at ss_n40C_1v60.
+   * - R27
+     - high
+     - The energy per data change is 3.1 times that of dfxtp_1 on the schematic with estimates and 2.79 times on the extracted redrawn cell, against a goal of 1.5 times. Each data change carries a full cycle of ``ckg``, ``ckgb``, ``x`` and the comparator, which the two reference flops count in their cycle with D equal to Q. The schematic with only its own wiring figures is still about twice dfxtp_1, so no sizing in the review meets the goal.
+     - The reviewer asked for the goal to be restated, for example as the activity at which the cell costs as much as dfxtp_1 (0.52 to 0.54 on the extracted cell), or as the stretch row at activity 0.5, which the extracted figures meet by arithmetic (about 0.97 times dfxtp_1 at tt).
+     - The clock-energy bench at activities 0.1 and 0.5 (R17).
+     - Measured and missed; the goal is for the specification's owner to restate.
+   * - R28
+     - medium
+     - At ss_n40C_1v60 a low-phase D pulse within a picosecond of a critical width (725.620 ps for Q = 0, 897.917 ps for Q = 1 on the schematic), with CLK then held low, keeps ``ckg`` between VDD/4 and 3VDD/4 for 10 to 32 ns, because the keeper loop's time constant there is 5 to 9 ns. Master and slave are then both partly open and the ``ckgb`` inverter conducts. Q moved by at most 47 mV. On the extracted cell one cut-rise run at ss_n40C_1v60 left ``ckg`` at 0.54 V at the next edge with Q right.
+     - Accepted as harmless to Q. The architecture should say that ``ckg`` may stay between the rails for tens of ns after such a pulse; a stronger loop (wider MPK and ``ckgb`` inverter PMOS) would shorten it.
+     - The hazard bench's low-phase group, with a bisection of the pulse width at ss_n40C_1v60.
+     - Not yet, with the hazard bench. ``tests/cases/dffcg_keeper_review/hang.sp`` holds the bisection on the schematic.
+   * - R29
+     - medium
+     - A CLK high phase of 250 ps (Q rising) or 350 ps (Q falling) at both ss corners misses the capture without a runt, while 300 / 400 ps capture (schematic). The plan names only a minimum low pulse.
+     - The flop characterisation writes the minimum high pulse to Liberty too, and the hazard bench gets a high-phase width group.
+     - The characteriser's pulse-width search and the hazard bench.
+     - Not yet, with the flop characterisation and the hazard bench.
+   * - R30
+     - low
+     - In the low-phase D-pulse cases the storage nodes move by 80 to 110 mV (``m1``) and up to 160 mV (``s1``), against "under 3 mV" in the architecture, and ``m1`` swings rail to rail when a pulse latches ``ckg``. Q held in all 354 cases, moving at most 50 mV.
+     - The architecture text should be corrected, and the hazard bench's low-phase group judged by Q at 10% of VDD, not by storage-node millivolts.
+     - The hazard bench's low-phase group and its classifier test.
+     - Not yet, with the hazard bench.
+   * - R31
+     - low
+     - The gated flop's D pin takes 12.4 to 15.9 fJ per data change against 3.3 to 4.3 fJ for dfxtp_1 (schematic), because D drives the input inverter, the NAND2 and the OAI21 and couples to ``ckg`` and ``ckgb``. The energy rows do not count the D source.
+     - State the D load in the kit comparison and the datasheet.
+     - The kit comparison and the datasheet.
+     - Not yet, with the kit comparison.
 
 Rules for parts not yet built
 -----------------------------
@@ -178,48 +251,49 @@ The drawn order is faster and uses less energy per data edge, because the middle
 Clock gate of bcr_dffcg_1
 -------------------------
 
-The drawn bcr_dffcg_1 departs from the plan in three ways (R15). Its comparator takes Q through a NAND2 and an OAI21 instead of an XNOR of D with ``s1`` and ``s2``, so that one wire runs back from the output and no storage node carries the comparator's load. Its ``eq`` PMOS is 0.84 um, while the CLK PMOS stays 0.42 um and the CLK NMOS 0.36 um, so that the CLK pin still loads two small gates. Its keeper is split, as described in R15. One reviewer, given the requirements, the plan and the drawn netlist, simulated the change in ngspice (``reports/dffcg_review.md``, decks in ``tests/cases/dffcg_review``). The reviewer accepted the comparator and the 0.84 um PMOS, and accepted the 2.5 um keeper only with its gates off ``ckgb``. The split keeper was then drawn and the cases were run again on the extracted cell.
+The drawn bcr_dffcg_1 has the conditional keeper (R16). Its keeper NMOS on ``ckgb`` (MNK) reaches VGND through an NMOS on ``eq`` (MNE), its keeper PMOS on ``ckgb`` (MPK) is sourced from ``x``, and all three are of least size. The gate is as before (MNG 0.36 um and MPG 0.42 um on CLK, MPE 0.84 um on ``eq``), the ``ckgb`` inverter is of least size, and the comparator takes Q through a NAND2 and an OAI21 (R15). The cell is 27 sites, against 34 for the first drawn cell and 24 in the plan (the README gives what sets the count).
+
+One reviewer, given the requirements and the plan, simulated the plan's schematic with wiring estimates at the three corners (``reports/dffcg_keeper_review.md``, decks in ``tests/cases/dffcg_keeper_review``). The reviewer kept the conditional keeper, found it captures at ss_n40C_1v60 and moves no Q in any hazard case tried, and rejected the plan as written because it misses four of the goals set for the redrawn cell at ss (R24, R25, R27, and setup in R24). The proposed fixes widen MPG and move two slave devices onto CLK, which adds gate load to the CLK pin that the binding clock-energy row judges, and they change sizes that the plan kept. They were not taken in this change. The cell was drawn as planned, and the review cases were run on its extracted netlist at all three corners (``reports/dffcg_review.md``, decks in ``tests/cases/dffcg_extracted``).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Quantity, extracted cell, 5 fF on Q
-     - Keeper inverter, ss
-     - Split keeper, ss
-     - Split keeper, tt
-   * - D edge to ``ckg`` at VDD/2, D falling / rising
-     - 1250 / 1086 ps
-     - 1163 / 973 ps
-     - 804 / 705 ps
-   * - ``ckg`` to ``ckgb``, rising / falling
-     - 700 / 858 ps
-     - 332 / 379 ps
-     - 187 / 158 ps
-   * - CLK to Q, Q rising / falling
-     - 776 / 1526 ps
-     - 767 / 1039 ps
-     - 440 / 568 ps
-   * - Setup, D rising / falling (100 ps steps)
-     - 1.7 to 1.8 / 2.2 to 2.4 ns
-     - 1.4 to 1.5 / 1.6 to 1.7 ns
-     - 0.8 to 0.9 / 1.0 to 1.1 ns
-   * - Hold, D falling back (10 ps steps)
-     - about 300 ps, with a full Q pulse
-     - 100 to 150 ps, no pulse
-     - 10 to 20 ps, no pulse
+     - First drawn cell, ss_100C_1v60
+     - Redrawn, ss_100C_1v60
+     - Redrawn, ss_n40C_1v60
+   * - CLK fall to ``ckg`` at 90%, D rose / fell while CLK was high
+     - 1.70 / 1.62 ns
+     - 1.01 / 0.93 ns
+     - 1.17 / 1.08 ns
+   * - Setup, D rising / falling (bisection)
+     - 1.44 / 1.63 ns
+     - 0.86 / 1.00 ns
+     - 1.03 / 1.21 ns
+   * - CLK to Q, Q rising / falling, as a multiple of bcr_dfftg_1
+     - 1.40 / 2.53
+     - 1.29 / 2.33
+     - 1.23 / 2.41
+   * - Energy per data change against dfxtp_1
+     - 3.42
+     - 2.79
+     - 2.79
+   * - Q pulse when D returns to Q 0 to 300 ps after the edge
+     - none
+     - none
+     - none
 
-The decks are ``accept_extracted_*.sp``, ``setup_extracted_*.sp`` and ``dreturn_extracted_*.sp``. The rise of ``ckg`` is still about 1 ns at ss, twice the schematic figure, because it runs through the two series PMOS and ``ckg`` carries 5.6 fF of wiring. So setup at tt is 0.8 to 1.1 ns on the extracted cell, against 60 to 140 ps on the schematic of bcr_dfftg_1 (``reports/dfftg_schematic.md``). The CLK wiring of the extracted cell is 0.41 fF in total, at the about 0.4 fF that the clock-supply stretch row needs. It was summed over the coupling capacitors on CLK in ``build/extracted/bcr_dffcg_1.spice``.
+The first drawn cell never captures at ss_n40C_1v60 with a 10 ns clock, so it has no column there. Its figures come from the same decks (``reports/dffcg_review.md``, section Redrawn cell against the first drawn cell). The redrawn cell's ``ckg`` carries 3.4 fF of wiring against 5.6 fF, which is most of why its ``ckg`` rises faster than the reviewer's schematic estimate.
 
-The comparator on Q brings two costs, both of energy only. With 50 fF on Q and a CLK high phase under about 1.2 ns, the stale Q raises ``ckg`` in the low phase after a capture, at up to 28 fJ. Disturbances on the routed Q net do the same. In both cases the master opens onto a D that equals the stored value, and no run made a wrong capture. D edges move Q by up to about 60 mV through the comparator.
-
-The keeper's margin falls with temperature (``reports/dffcg_keeper.md``). At ss the worst net current that raises ``ckg`` is 7.2 uA at 100 C, 3.3 uA at 0 C and 0.1 uA at −40 C. No corner of the library goes below 25 C at ss, so no sign-off run sees this. The margin at −40 C is a known weakness of the drawn sizes. A keeper that does not fight the gate (its NMOS in series with one on ``eq``, its PMOS sourced from ``x``) held its margin down to −40 C in a trial run. It changes the topology and has not been through the hazard cases.
+The comparator on Q still brings two costs, both of energy only. A stale Q raises ``ckg`` once in the low phase after a capture with a heavy Q load and a short CLK high phase, and disturbances on the routed Q net do the same. In both cases the master opens onto a D that equals the stored value.
 
 Conditions for parts not yet built:
 
-- The hazard bench treats the low phase after power-up and before the first CLK rising edge as not gated, because ``ckg`` can settle at VPWR there with the master open. It counts the cycle after a capture as gated only once Q has settled, or it states the Q load and CLK high phase at which ``ckg_glitch_pct`` is taken.
+- The hazard bench treats the low phase after power-up and before the first CLK rising edge as not gated, because ``ckg`` can settle at VPWR there with the master open (R22). It counts the cycle after a capture as gated only once Q has settled, or it states the Q load and CLK high phase at which ``ckg_glitch_pct`` is taken.
 - The cut-Q fault cuts the Q wire into the comparator.
-- Characterisation writes the minimum CLK high pulse at the largest grid load, where the spurious ``ckg`` rise shows.
+- Characterisation writes the minimum CLK high pulse as well as the low one (R29), at the largest grid load, where the spurious ``ckg`` rise shows.
+- The hazard bench judges the low-phase group by Q, and bisects the D-pulse width that leaves ``ckg`` between the rails at ss_n40C_1v60 (R28, R30).
 
 Keeping the table
 -----------------
