@@ -5,11 +5,10 @@ benches and the study decks run at the corners that the sign-off judges.
 """
 
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from bitcalm import ROOT
+from bitcalm import ROOT, tables
 
 LIMITS = ROOT / "signoff" / "bitcalm.limits.toml"
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -44,13 +43,7 @@ def kit_path(relative, pdk_root=None, pdk=None):
 
 def load(path=None):
     path = Path(path or LIMITS)
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
+    table = tables.read(path, CornerError)
     corners = []
     for entry in table.get("corner", []):
         try:

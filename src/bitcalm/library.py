@@ -1,7 +1,6 @@
-import tomllib
 from pathlib import Path
 
-from bitcalm import ROOT
+from bitcalm import ROOT, tables
 
 REQUIRED = {"name", "stage", "function", "nearest", "sites", "inputs", "outputs", "arcs", "loads"}
 
@@ -12,13 +11,7 @@ class LibraryError(Exception):
 
 def cells(path=None):
     path = Path(path or ROOT / "library.toml")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LibraryError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{path}: {error}") from None
+    table = tables.read(path, LibraryError)
     entries = table.get("cell")
     if not entries:
         raise LibraryError(f"{path}: no [[cell]] entries")

@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from bitcalm import ROOT
+from bitcalm import ROOT, tables
 
 GRID_NM = 5
 
@@ -19,13 +18,7 @@ def nm(um):
 
 
 def _load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise RuleError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"{path}: {error}") from None
+    return tables.read(path, RuleError)
 
 
 @dataclass(frozen=True)
