@@ -256,7 +256,7 @@ The goal is at most 1.5 times dfxtp_1. Per data change the plan draws, through t
 Reject the plan as written. The conditional keeper itself should be kept. On the schematic it removes the contest, the cell captures at ss, −40 C, and no hazard case tried here moved Q. The redraw as planned, however, misses four of the goals set for it at ss by wide margins, three of them even with only the plan's own wiring figure. A revised plan is acceptable on these conditions:
 
 1. The gate PMOS are widened (MPG 0.84 and MPE 1.26 in the sizing study) so that CLK fall to `ckg` at 90% is under 1 ns at both ss corners on a schematic with wiring, before the layout is planned, and the site estimate is redone.
-2. Falling CLK to Q is brought within 1.5 times bcr_dfftg_1, by moving MNTS and MPFSC to CLK or by another change, or the goal is restated by the lead. If the slave moves to CLK, the hold race, the low-phase groups and the clock-pin energy are rerun.
+2. Falling CLK to Q is brought within 1.5 times bcr_dfftg_1, by moving MNTS and MPFSC to CLK or by another change, or the goal is restated. If the slave moves to CLK, the hold race, the low-phase groups and the clock-pin energy are rerun.
 3. Setup under 1 ns at ss is shown for both D directions, with the rule (capture or push) named.
 4. The energy goal is restated, because no variant here comes within 1.5 times dfxtp_1 per data change (the lower bound is 1.96 times). The break-even activity or the energy at activity 0.5 are figures the architecture can meet.
 5. The architecture text is corrected on the storage-node disturbance and on `ckg` staying between the rails after a critical D pulse, and the minimum high pulse joins the minimum low pulse in Liberty.
