@@ -71,3 +71,13 @@ def test_plain_labels_skips_ports():
     assert plain_labels(text) == {"ckg"}
     assert plain_labels(text.replace("ckg", "eq")) == {"eq"}
     assert plain_labels("") == set()
+
+
+def test_beside_keeps_the_corner_space_on_the_grid():
+    from bitcalm.cells.dffcg_1 import beside
+    assert beside(125, 210) == 170
+    assert beside(20, 170) == 170
+    assert beside(210, 210) == 0
+    assert beside(300, 210) == 0
+    assert all(beside(rise, 210) % 5 == 0 and beside(rise, 210) ** 2 + rise ** 2 >= 210 ** 2
+               for rise in range(0, 210, 5))

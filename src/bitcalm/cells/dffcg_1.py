@@ -24,6 +24,14 @@ EQ_W = 840
 STEP_TO_NARROW_GATE = 75
 
 
+def beside(rise, space):
+    """The least x offset on the 5 nm grid at which two shapes whose facing edges are rise
+    apart in y keep space corner to corner."""
+    if rise >= space:
+        return 0
+    return int(((space ** 2 - rise ** 2) ** 0.5 + 4) // 5 * 5)
+
+
 def draw(edges=None, rules=None):
     cell = CellLayout(NAME, SITES, PORTS, edges, rules)
     rw = tgcore.rows(cell)
@@ -84,8 +92,8 @@ def comparator(cell, rw):
     # E's pad sits high on its gate, with li1 down to the data track, and clears F's pad on
     # the middle track corner to corner
     pad_rise = rw.p_pad - rw.phase_mid - cut - 2 * r.licon.poly_enclosure_one_direction
-    e_clear = int(((poly_gap ** 2 - pad_rise ** 2) ** 0.5 + 4) // 5 * 5)
-    e_gate = max(vgnd_c + cut + to_gate, f_pad + cut + pad_side + e_clear + pad_side + centred)
+    e_gate = max(vgnd_c + cut + to_gate,
+                 f_pad + cut + pad_side + beside(pad_rise, poly_gap) + pad_side + centred)
     nmid_c = e_gate + gate_l + to_gate
     end = nmid_c + cut + enc
     assert eq_n - enc >= x_end + gap
@@ -190,15 +198,20 @@ def clock_gate(cell, rw, start):
     g3 = clk_gate + gate_l + to_gate
     # CLK's pin rises to the ckgb track's height between the x contact at g2 and the VPWR
     # contact at g3, where the router can land on it; that contact stands back from CLK for it
-    corner = li_gap
-    access = max(clk_gate + gate_l // 2 - half, g2 + cut + corner)
-    g3_p = max(g3, access + cut + corner)
-    # I's pad sits over g3 on the ckg track, li.3 clear of the ckgb strap and poly.2 clear of
-    # CLK and of CLK's pad
-    i_gate = max(g3_p + cut + to_gate, clk_gate + gate_l + poly_gap + 185,
-                 clk_gate + 210 + corner + 185)
+    clk_x = clk_gate - (cut - gate_l) // 2
+    top_gap = (p_cut - li_end) - (t_high + cut)
+    access = max(clk_x, g2 + cut + beside(top_gap, li_gap))
+    g3_p = max(g3, access + cut + beside(top_gap, li_gap))
+    # I's pad sits over g3 on the ckg track, li.3 clear of the ckgb strap, and its poly clear of
+    # CLK's gate and, corner to corner, of CLK's pad above it
+    i_reach = li_gap + cut + pad_side - gate_l - to_gate
+    clk_reach = clk_x + cut + pad_side - clk_gate
+    pad_rise = (rw.p_pad - r.licon.poly_enclosure_one_direction) - (t_mid + cut + r.licon.poly_enclosure_one_direction)
+    i_gate = max(g3_p + cut + to_gate, clk_gate + gate_l + poly_gap + i_reach,
+                 clk_gate + clk_reach + beside(pad_rise, poly_gap) + i_reach)
     ckgb = i_gate + gate_l + to_gate
     i_pad = ckgb - li_gap - cut
+    assert i_pad - pad_side == i_gate - i_reach
     end = ckgb + cut + enc
 
     # diffusion: 0.36 um n devices but I at 0.42 um; the 0.84 um eq PMOS up to the step
@@ -249,7 +262,6 @@ def clock_gate(cell, rw, start):
     k_to = cell.mcon(k_pad, t_low)
     cell.pad(i_pad, t_mid)
     cell.mcon(i_pad, t_mid)
-    clk_x = clk_gate - (cut - gate_l) // 2
     _, clk_li = cell.pad(clk_x, rw.p_pad)
 
     # CLK: the pin holds a track crossing below the pad's top, and the access column reaches
