@@ -12,6 +12,8 @@ met1 tracks (bottoms of their mcons) across the cell:
   1945  ckgb, from the ckgb inverter to the core
 """
 
+import math
+
 from bitcalm.cells import tgcore
 from bitcalm.draw import CellLayout
 
@@ -29,7 +31,7 @@ def beside(rise, space):
     apart in y keep space corner to corner."""
     if rise >= space:
         return 0
-    return int(((space ** 2 - rise ** 2) ** 0.5 + 4) // 5 * 5)
+    return 5 * math.ceil((space ** 2 - rise ** 2) ** 0.5 / 5)
 
 
 def draw(edges=None, rules=None):
