@@ -52,13 +52,13 @@ Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows 
 
 | Path | Contents |
 |---|---|
-| `src/bitcalm` | rule tables, `.mag` writer, drawing primitives, cell layouts, Magic driver, ngspice runner |
+| `src/bitcalm` | rule tables, `.mag` writer, drawing primitives, cell layouts, Magic driver, ngspice runner, corner table and study deck runner |
 | `magic` | Magic Tcl batch scripts |
 | `rules` | the kit's edge table (generated) and the design-rule table |
 | `cdl`, `verilog`, `lef` | schematics, functional models, committed LEF views |
 | `library.toml` | the cell list |
 | `signoff` | sign-off configuration, locked limits, open items |
-| `tests` | pytest tests |
+| `tests` | pytest tests, study decks (`cases`) and planted faults (`faults`) |
 | `doc` | design review table |
 | `reports` | measured stage times |
 | `tools` | set-up, stage timer and generators of committed files |
