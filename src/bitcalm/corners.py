@@ -33,12 +33,18 @@ class Corner:
         return f".lib {models} {self.process}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n"
 
 
-def kit_path(relative, pdk_root=None, pdk=None):
-    """A path inside the process kit, from $PDK_ROOT and $PDK."""
+def kit(pdk_root=None, pdk=None):
+    """The kit's root folder and name, from $PDK_ROOT and $PDK where not given."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CornerError("PDK_ROOT is not set")
-    return Path(pdk_root) / (pdk or os.environ.get("PDK", "sky130A")) / relative
+    return Path(pdk_root), pdk or os.environ.get("PDK", "sky130A")
+
+
+def kit_path(relative, pdk_root=None, pdk=None):
+    """A path inside the process kit."""
+    pdk_root, pdk = kit(pdk_root, pdk)
+    return pdk_root / pdk / relative
 
 
 def load(path=None):

@@ -44,11 +44,13 @@ def own_corners(text):
 
 
 def expand_kit(text, pdk_root=None, pdk=None):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    pdk = pdk or os.environ.get("PDK", "sky130A")
-    if KIT.search(text) and not pdk_root:
-        raise DeckError("the deck names $PDK_ROOT, which is not set")
-    return KIT.sub(lambda m: str(pdk_root) if "PDK_ROOT" in m.group(0) else str(pdk), text)
+    if not KIT.search(text):
+        return text
+    try:
+        pdk_root, pdk = corners.kit(pdk_root, pdk)
+    except corners.CornerError:
+        raise DeckError("the deck names $PDK_ROOT, which is not set") from None
+    return KIT.sub(lambda m: str(pdk_root) if "PDK_ROOT" in m.group(0) else pdk, text)
 
 
 def schematic(text):
@@ -59,6 +61,18 @@ def schematic(text):
             line = "X" + line
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def convert(source, folder):
+    """The run's own copy of a CDL schematic, converted for ngspice."""
+    if folder is None:
+        raise DeckError(f"{source}: a CDL include needs a run folder")
+    if not source.is_file():
+        raise DeckError(f"{source}: no such schematic")
+    converted = Path(folder) / (source.stem + ".spice")
+    converted.parent.mkdir(parents=True, exist_ok=True)
+    converted.write_text(schematic(source.read_text()))
+    return converted
 
 
 def place(text, corner, root=ROOT, pdk_root=None, pdk=None, folder=None):
@@ -73,20 +87,12 @@ def place(text, corner, root=ROOT, pdk_root=None, pdk=None, folder=None):
     body = []
     for line in expand_kit("\n".join(lines[1:]), pdk_root, pdk).splitlines():
         match = INCLUDE.match(line)
-        if match and not Path(match.group(3)).is_absolute():
-            lead, quote, path, _, rest = match.groups()
-            line = f"{lead}{Path(root) / path}{rest}"
-        match = INCLUDE.match(line)
-        if match and match.group(3).lower().endswith(".cdl"):
-            source = Path(match.group(3))
-            if folder is None:
-                raise DeckError(f"{source}: a CDL include needs a run folder")
-            if not source.is_file():
-                raise DeckError(f"{source}: no such schematic")
-            converted = Path(folder) / (source.stem + ".spice")
-            converted.parent.mkdir(parents=True, exist_ok=True)
-            converted.write_text(schematic(source.read_text()))
-            line = f"{match.group(1)}{converted}{match.group(5)}"
+        if match:
+            lead, _, name, _, rest = match.groups()
+            path = Path(root) / name
+            if path.suffix.lower() == ".cdl":
+                path = convert(path, folder)
+            line = f"{lead}{path}{rest}"
         body.append(line)
     return "\n".join([lines[0], corner.header(pdk_root, pdk).rstrip("\n")] + body) + "\n"
 
