@@ -9,9 +9,9 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all setup views extract test cell edges clean
+.PHONY: all setup views extract char test cell edges update clean
 
-all: setup views extract
+all: setup views extract char
 
 setup:
 	@$(STAGE) setup tools/setup.sh
@@ -21,6 +21,10 @@ views: setup
 
 extract: views
 	@$(STAGE) extraction sh -c '$(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)'
+
+# Liberty and Verilog from ngspice runs on the extracted cells, one run a core
+char: extract
+	@$(STAGE) characterisation sh -c '$(PYTHON) -m bitcalm.char.run && $(PYTHON) -m bitcalm.char.liberty && $(PYTHON) -m bitcalm.char.verilog'
 
 test: all
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
@@ -35,6 +39,12 @@ cell:
 # regenerates the committed edge table from the kit
 edges:
 	$(PYTHON) tools/read_kit_edges.py -o rules/hd_edges.toml
+
+# copies the views just built over the committed ones, which [[rebuilt]] compares
+update:
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build
