@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17, R21 and R22 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R20 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, and bcr_einvp_1 and bcr_mux2_1 are characterised at those corners, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -53,7 +53,7 @@ Findings
      - Nine cells at two corners, with 14-step bisection at every setup and hold point, take about 2,390 core-seconds. That is 20 minutes on two cores against a 15-minute line, and CI reaches about 63 minutes.
      - Each bisection after the first starts from its neighbour's answer ±32 ps in 6 steps (about 14 minutes for nine cells), and each stage is timed on two cores. S1 reopens this budget.
      - ``reports/ci_times.md`` from a measured run on this machine and on two cores.
-     - In part. The measured run covers only the stages built so far (setup, layouts, extraction, pytest and ``signoff run``), because characterisation and the block are not built yet.
+     - In part. The measured run covers the stages built so far (setup, layouts, extraction, characterisation of bcr_einvp_1 and bcr_mux2_1, pytest and ``signoff run``). The flops' setup and hold search and the block are not built yet.
    * - R7
      - high
      - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
@@ -94,8 +94,8 @@ Findings
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
      - The disable time is the time for Z to move 10% of VDD with 10 kΩ to the opposite rail, tried against ``arcs`` on bcr_einvp_1 before the family cells.
-     - ``signoff run --only arcs`` on bcr_einvp_1.
-     - Not yet, with the first characterisation.
+     - ``signoff run --only arcs`` on bcr_einvp_1, and ``tests/test_char_decks.py``.
+     - In part. The tables carry this definition, but ``signoff run --only arcs`` notes that it does not simulate ``three_state_disable`` entries, so the sign-off cannot judge it. The item stands under the ``tool:`` row ``own:arcs:three_state_disable``, and a hand-built deck (``tests/cases/char/einvp_disable.sp``) measures both disable times at one grid point (slew 0.0531 ns, 4.6 fF) as two absolute crossing times. At tt_025C_1v80 it gives 100.0 and 1.8 ps against 100.1 and 1.7 ps in the tables, and the test holds them within 5% or 2 ps.
    * - R14
      - medium
      - With the enable devices next to Z, the two enable gates of bcr_einvp_1, which carry TE and its complement, meet the same Z contact column. The n and p diffusions of the 0.65 and 1.0 um stack leave 0.6 um between them, and two poly routes side by side need 0.66 um, so the cell needs six or seven sites against the kit's five.
@@ -121,6 +121,12 @@ Findings
      - The conditional keeper. A stretch row bounds the clock energy against dfxtp_1 at activity 0.5.
      - The clock-energy bench at activity 0.5.
      - Not yet, with the clock-energy bench. On the extracted redrawn cell (``tests/cases/dffcg_extracted/energy.sp``, 100 cycles) a data change costs 131.5 fJ at tt against 47.1 fJ for dfxtp_1, 2.79 times at every corner, and the cell costs more than dfxtp_1 above an activity of 0.52 to 0.54. The contest is gone, but most of the cost stays (R27).
+   * - R20
+     - high
+     - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.
+     - One grid by value at every corner: the kit's tt slews, the nearest hd cell's tt loads and constraint slews of 0.01, 0.5 and 1.5 ns. The reference point is 0.0531 ns and 3.5 fF, and the kit is read by interpolation.
+     - The characteriser's grid tests (``tests/test_char_grid.py``, ``tests/test_char_kit.py``) and the kit comparison's own check.
+     - In part. The delay grids are built and tested, and the loads are read from the kit's tt Liberty of the nearest hd cell. The constraint slews and the kit comparison are not built yet.
    * - R21
      - medium
      - A CLK low phase of 880 ps (ss, −40 C, schematic) lifts ``ckg`` to 1.21 V and Q does not take D, while 900 ps captures. The low-phase-width group counted this as a missing edge with D far outside the window.
@@ -133,6 +139,12 @@ Findings
      - A gated cycle is a CLK low phase after the first rising edge with D equal to Q throughout. High-phase pulses stay in.
      - The classifier test on hand-built waveforms.
      - Not yet, with the hazard bench. The extracted redrawn cell latches ``ckg`` high after power-up with CLK low and after long low-phase D pulses, and its ``ckg`` peak in gated cycles is 16 to 25 mV (``reports/dffcg_review.md``).
+   * - R23
+     - low
+     - The bcr_einvp_1 disable time measured as a 10% move can come out negative, because Z moves before TE crosses 50%, and a simulation that checks the internal bus for z at all times then fails at each ``rsel`` change on a correct netlist.
+     - The tables carry the measured value, nothing downstream depends on the disable being positive, and the block testbench checks the bus at a strobe before each clk edge.
+     - ``tests/test_char_verilog.py`` and the block testbench.
+     - In part. At tt_025C_1v80 the extracted cell's 0 to Z time is negative at 26 of the 49 grid points, from −1.3 ps to −623 ps at 1.5 ns of slew and the least load, and −0.5 ps at the reference point. The tables keep these values. ``python -m bitcalm.char.verilog`` writes a negative path delay as 0 and says so, which a test holds. The block testbench is not built yet.
    * - R24
      - high
      - CLK fall to ``ckg`` at 90% is over the 1 ns goal at ss. Schematic with wiring estimates: 1.40 / 1.49 ns at ss_n40C_1v60. Extracted redrawn cell (``capture.sp``): 1.17 / 1.08 ns at ss_n40C_1v60 and 1.01 / 0.93 ns at ss_100C_1v60, D rose / fell while CLK was high. Setup, which follows the same rise, is 1.03 / 1.21 ns at ss_n40C_1v60 (``setup.sp``), also over its 1 ns goal.
@@ -246,7 +258,7 @@ The planned stack put the enable devices next to Z, so that a disabled output wo
      - 2.144, 1.604
      - 2.149, 1.617
 
-The drawn order is faster and uses less energy per data edge, because the middle nodes no longer swing with A. It loads a bus about 1.7 fF more per disabled driver and enables about 35 ps later. When the A inputs of disabled drivers switch, a floating output moves by up to about 0.3 V and settles up to 0.23 V away from where it was left. The block has no receiver on ``rdata``, and in the family stage the internal bus is always driven (S3), where the bcr_ebufn_1 input inverter moves less than 9 mV. Two conditions follow for parts not yet built. Characterisation writes the Z capacitance of bcr_einvp_1 as the larger full-swing value over A=0 and A=1. The datasheet states that a floating output can move about 0.3 V when the A inputs of disabled drivers switch.
+The drawn order is faster and uses less energy per data edge, because the middle nodes no longer swing with A. It loads a bus about 1.7 fF more per disabled driver and enables about 35 ps later. When the A inputs of disabled drivers switch, a floating output moves by up to about 0.3 V and settles up to 0.23 V away from where it was left. The block has no receiver on ``rdata``, and in the family stage the internal bus is always driven (S3), where the bcr_ebufn_1 input inverter moves less than 9 mV. Two conditions follow for parts not yet built. Characterisation writes the Z capacitance of bcr_einvp_1 from the larger rise and the larger fall value over A=0 and A=1 (2.63 fF at tt_025C_1v80). The datasheet states that a floating output can move about 0.3 V when the A inputs of disabled drivers switch.
 
 Clock gate of bcr_dffcg_1
 -------------------------
