@@ -95,3 +95,38 @@ echo "bitcalm t = $&t_cross"
 """
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, ["t"])
+
+
+SESSION = """session test
+.param r=1k
+v1 a 0 1
+r1 a 0 {r}
+.end
+"""
+
+
+def test_session_takes_one_batch_after_another(tmp_path):
+    batch = lambda r: [f"alterparam r={r}", "reset", "op", "let current = -i(v1)", 'echo "bitcalm current = $&current"']
+    with spice.Session(SESSION, tmp_path) as session:
+        first = session.send(batch(1e3), ["current"])
+        second = session.send(batch(2e3), ["current"])
+    assert first["current"] == pytest.approx(1e-3)
+    assert second["current"] == pytest.approx(0.5e-3)
+
+
+def test_session_batch_with_a_failed_measure_fails(tmp_path):
+    with spice.Session(SESSION, tmp_path) as session:
+        with pytest.raises(spice.SpiceError, match="unparsable line"):
+            session.send(["tran 1n 10n", "meas tran late when v(a)=5 rise=1", 'echo "bitcalm late = $&late"'],
+                         ["late"])
+
+
+def test_session_that_ends_early_fails(tmp_path):
+    with spice.Session(SESSION, tmp_path) as session:
+        with pytest.raises(spice.SpiceError, match="ended"):
+            session.send(["quit"], [])
+
+
+def test_session_without_ngspice_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.Session(SESSION, tmp_path, command="no-such-ngspice")

@@ -79,3 +79,70 @@ def run(deck, folder, expect, command="ngspice"):
         return parse(stdout, expect)
     except SpiceError as error:
         raise SpiceError(f"{Path(folder) / 'deck.sp'}: {error}\n{stdout[-2000:]}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode, fed commands a batch at a time, for a search that
+    chooses each run from the last while the models load once. Every batch ends with an echo
+    of a marker line, and its output up to the marker is parsed as run() parses a deck's.
+
+        with Session(netlist, folder) as session:
+            figures = session.send(["alterparam lead=1e-9", "reset", "tran ..."], ["tq"])
+    """
+
+    def __init__(self, netlist, folder, command="ngspice"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(netlist)
+        self.log = open(self.folder / "ngspice.log", "w")
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
+        try:
+            # ngspice writes its progress to stderr many times a run; a file takes it cheaper
+            # than a pipe that Python reads
+            self.process = subprocess.Popen([command, "-p", "deck.sp"], cwd=self.folder, env=env,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=self.log, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise SpiceError(f"{command}: not found") from None
+        self.batches = 0
+        self.send(["set num_threads=1"], [])
+
+    def send(self, lines, expect):
+        self.batches += 1
+        marker = f"bitcalm-end-{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"{self.folder}: ngspice has ended") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"{self.folder}: ngspice ended before batch {self.batches} was done\n"
+                                 + "".join(output[-20:]))
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        try:
+            return parse("".join(output), expect)
+        except SpiceError as error:
+            raise SpiceError(f"{self.folder}, batch {self.batches}: {error}\n" + "".join(output[-20:])) from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
