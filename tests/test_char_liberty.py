@@ -100,3 +100,53 @@ def test_folder_without_tables_fails(tmp_path):
     (tmp_path / TT.name).mkdir()
     with pytest.raises(liberty.LibertyError, match="no characterised cell"):
         liberty.write(TT, out=tmp_path / "lib", source=tmp_path)
+
+
+def flop_tables():
+    square = [[0.1 + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]
+    return {
+        "cell": "bcr_dfftg_1", "corner": TT.name, "vdd": 1.8, "temp": 25.0, "sequential": True,
+        "slews": list(grid.SLEWS), "loads": LOADS, "constraint_slews": list(grid.CONSTRAINT_SLEWS),
+        "capacitance": {pin: {"rise": 0.002, "fall": 0.0018, "mean": 0.0019} for pin in ("CLK", "D")},
+        "clock_to_q": delays(0.3), "power": {"rise": plane(0.02), "fall": plane(0.01)},
+        "pin_power": [{"pin": "CLK", "when": "D&Q", "rise": [-0.002] * 7, "fall": [0.002] * 7},
+                      {"pin": "D", "when": "!CLK", "rise": [0.01] * 7, "fall": [0.012] * 7}],
+        "leakage": [{"when": logic.when(state), "value": 0.06} for state in logic.states(["CLK", "D", "Q"])],
+        "constraints": {"setup": {"rise": square, "fall": square, "trials": 1},
+                        "hold": {"rise": square, "fall": [[-value for value in row] for row in square], "trials": 1},
+                        "width": {"high": [0.2, 0.3, 0.4], "low": [0.4, 0.7, 1.3], "trials": 1}},
+    }
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    path = folder / TT.name / "bcr_dfftg_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(flop_tables()))
+    return parse_liberty(liberty.write(TT, out=folder / "lib", source=folder).read_text()).get_group(
+        "cell", "bcr_dfftg_1")
+
+
+def test_flop_has_its_state_and_clock(flop):
+    state = flop.get_group("ff")
+    assert (state["clocked_on"], state["next_state"]) == ("CLK", "D")
+    assert flop.get_group("pin", "CLK")["clock"] == "true"
+    assert flop.get_group("pin", "Q")["function"] == "IQ"
+
+
+def test_flop_constraints_keep_their_tables(flop):
+    kinds = {group["timing_type"]: group for group in flop.get_group("pin", "D").get_groups("timing")}
+    assert set(kinds) == {"setup_rising", "hold_rising"}
+    hold = kinds["hold_rising"].get_group("fall_constraint")
+    assert hold.get_array("index_1").tolist() == [list(grid.CONSTRAINT_SLEWS)]
+    assert hold.get_array("values")[2][1] == pytest.approx(-0.121)
+    width = flop.get_group("pin", "CLK").get_group("timing")
+    assert width["timing_type"] == "min_pulse_width"
+    assert width.get_group("fall_constraint").get_array("values").tolist()[0] == pytest.approx(
+        [value * (1 + liberty.WIDTH_GUARD) for value in (0.4, 0.7, 1.3)])
+
+
+def test_flop_clock_to_q_is_a_rising_edge_arc(flop):
+    timing = flop.get_group("pin", "Q").get_group("timing")
+    assert (timing["timing_type"], timing["timing_sense"], timing["related_pin"]) == ("rising_edge", "non_unate", "CLK")

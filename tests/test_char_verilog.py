@@ -120,3 +120,72 @@ def test_iverilog_accepts_every_model(tmp_path, cell):
             run = subprocess.run(["iverilog", *define, "-o", "/dev/null", str(item)],
                                  capture_output=True, text=True)
             assert run.returncode == 0, run.stdout + run.stderr
+
+
+# The constraint and width tables take SLEWS on every index, so the reference slew lies half way
+# along each (u = v = 0.5) and a constraint is the mean of its four values.
+def rows(values):
+    return ", ".join('"' + ", ".join(str(number) for number in row) + '"' for row in values)
+
+
+def checks(kind, rise, fall):
+    tables = " ".join(f'{name} ("constraint_template") {{ index_1 ("{SLEWS}"); index_2 ("{SLEWS}"); '
+                      f"values ({rows(values)}); }}"
+                      for name, values in (("rise_constraint", rise), ("fall_constraint", fall)))
+    return f'timing () {{ related_pin : "CLK"; timing_type : {kind}; {tables} }}'
+
+
+def flop(tmp_path, cell="bcr_dfftg_1", hold_rise=flat(0.04), widths=SLEWS, hold=True):
+    pulse = " ".join(f'{name} ("width_template") {{ index_1 ("{widths}"); values ({rows([values])}); }}'
+                     for name, values in (("rise_constraint", [0.2, 0.4]), ("fall_constraint", [0.1, 0.3])))
+    setup = checks("setup_rising", PLANE, [[0.2, 0.2], [0.4, 0.4]])
+    holds = checks("hold_rising", hold_rise, [[-0.1, 0.0], [0.0, 0.02]]) if hold else ""
+    clock = timing("CLK", "rising_edge", "non_unate", PLANE, [[0.2, 0.3], [0.4, 0.5]])
+    path = tmp_path / "one.lib"
+    path.write_text(
+        f'library ("one") {{ cell ("{cell}") {{\n'
+        'ff ("IQ", "IQ_N") { clocked_on : "CLK"; next_state : "D"; }\n'
+        f'pin ("CLK") {{ direction : input; clock : true; timing () {{ related_pin : "CLK"; '
+        f"timing_type : min_pulse_width; {pulse} }} }}\n"
+        f'pin ("D") {{ direction : input; {setup} {holds} }}\n'
+        f'pin ("Q") {{ direction : output; function : "IQ"; {clock} }} }} }}\n')
+    return path
+
+
+def block(out, cell):
+    lines = [line.strip() for line in (out / f"{cell}.v").read_text().splitlines()]
+    return lines[lines.index("specify") + 1:lines.index("endspecify")]
+
+
+def test_flop_paths_and_checks(tmp_path):
+    verilog.write(flop(tmp_path), tmp_path / "out")
+    assert block(tmp_path / "out", "bcr_dfftg_1") == [
+        "(posedge CLK => (Q +: D)) = (0.225, 0.325);",
+        "$setuphold(posedge CLK, posedge D, 0.250, 0.040);",
+        "$setuphold(posedge CLK, negedge D, 0.300, -0.020);",
+        "$width(posedge CLK, 0.300);",
+        "$width(negedge CLK, 0.200);"]
+
+
+def test_negative_hold_is_kept(tmp_path):
+    verilog.write(flop(tmp_path, hold_rise=[[-0.1, -0.06], [-0.04, 0.0]]), tmp_path / "out")
+    assert "$setuphold(posedge CLK, posedge D, 0.250, -0.050);" in block(tmp_path / "out", "bcr_dfftg_1")
+
+
+def test_width_index_below_reference_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="min_pulse_width.*outside the index"):
+        verilog.write(flop(tmp_path, widths="0.01, 0.053"), tmp_path / "out")
+
+
+def test_missing_hold_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="no hold_rising group"):
+        verilog.write(flop(tmp_path, hold=False), tmp_path / "out")
+
+
+@pytest.mark.parametrize("cell", ["bcr_dfftg_1", "bcr_dffcg_1"])
+def test_iverilog_accepts_flop(tmp_path, cell):
+    verilog.write(flop(tmp_path, cell), tmp_path / "out")
+    for define in ([], ["-DUSE_POWER_PINS"]):
+        run = subprocess.run(["iverilog", *define, "-o", "/dev/null", str(tmp_path / "out" / f"{cell}.v")],
+                             capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr

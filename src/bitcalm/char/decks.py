@@ -73,22 +73,28 @@ class Deck:
         self.figures = []
         self.count = 0
 
-    def instance(self, state, moving=None, first_high=False):
-        """A new instance with its inputs held at state, and the moving input ramping at t1
-        and back at t2. Returns its prefix and a function that names its nodes."""
+    def add(self, sources):
+        """A new instance of the cell on its own supply, with a source on each pin named in
+        sources (pin: source text). Returns its prefix and a function that names its nodes."""
         k = self.count
         self.count += 1
         node = lambda port: {"VGND": "0", "VNB": "0", "VPB": f"vpwr_{k}",
                              "VPWR": f"vpwr_{k}"}.get(port, f"{port.lower()}_{k}")
         self.body.append(f"Vpwr_{k} vpwr_{k} 0 {{vdd}}")
         self.body.append(f"X{k} " + " ".join(node(port) for port in self.cell.ports()) + f" {self.cell.name}")
-        for name, value in state.items():
-            self.body.append(f"V{name.lower()}_{k} {node(name)} 0 " + ("{vdd}" if value else "0"))
+        for pin, text in sources.items():
+            self.body.append(f"V{pin.lower()}_{k} {node(pin)} 0 {text}")
+        return f"a{k}", node
+
+    def instance(self, state, moving=None, first_high=False):
+        """A new instance with its inputs held at state, and the moving input ramping at t1
+        and back at t2."""
+        sources = {name: "{vdd}" if value else "0" for name, value in state.items()}
         if moving:
             low, high = ("{vdd}", "0") if first_high else ("0", "{vdd}")
-            self.body.append(f"V{moving.lower()}_{k} {node(moving)} 0 pwl(0 {low} {{t1}} {low} "
-                             f"{{t1+full}} {high} {{t2}} {high} {{t2+full}} {low})")
-        return f"a{k}", node
+            sources[moving] = (f"pwl(0 {low} {{t1}} {low} {{t1+full}} {high} {{t2}} {high} "
+                               f"{{t2+full}} {low})")
+        return self.add(sources)
 
     def loads(self, node):
         for output in self.cell.outputs:
@@ -260,17 +266,11 @@ WRITERS = {"delay": delay, "enable": enable, "disable": disable, "quiet": quiet,
 def leakage(deck):
     """An instance whose inputs step through every state, with the supply power of each from an
     operating point. It runs before the transients of the deck."""
-    k = deck.count
-    deck.count += 1
     names = [name.lower() for name in deck.cell.inputs]
-    node = lambda port: {"VGND": "0", "VNB": "0", "VPB": f"vpwr_{k}",
-                         "VPWR": f"vpwr_{k}"}.get(port, f"{port.lower()}_{k}")
     deck.body.append(".param " + " ".join(f"level_{name}=0" for name in names))
-    deck.body.append(f"Vpwr_{k} vpwr_{k} 0 {{vdd}}")
-    deck.body.append(f"X{k} " + " ".join(node(port) for port in deck.cell.ports()) + f" {deck.cell.name}")
-    deck.body += [f"V{name}_{k} {name}_{k} 0 {{level_{name}}}" for name in names]
+    prefix, node = deck.add({name: f"{{level_{name.lower()}}}" for name in deck.cell.inputs})
+    k = prefix[1:]
     deck.body += [f"C{output.lower()}_{k} {node(output)} 0 1f" for output in deck.cell.outputs]
-    prefix = f"a{k}"
     for index, state in enumerate(states(deck.cell.inputs)):
         deck.lines += [f"alterparam level_{name.lower()}={deck.vdd:g}" if value else
                        f"alterparam level_{name.lower()}=0" for name, value in state.items()]

@@ -18,6 +18,10 @@ TABLES = ROOT / "build" / "char"
 OUT = ROOT / "build" / "lib"
 SITE = (0.46, 2.72)
 MAX_TRANSITION = 1.5
+# A pulse a little narrower than the least passing one fails to capture at all, so a width at the
+# search's answer sits on that edge. The tables carry this share above it, and the hazard bench
+# excuses captures below the tables.
+WIDTH_GUARD = 0.05
 
 
 class LibertyError(Exception):
@@ -121,6 +125,16 @@ def header(writer, corner, limits):
     writer.attribute("variable_1", "input_transition_time")
     writer.line(f"index_1 ({placeholder});")
     writer.close()
+    writer.open('lu_table_template ("constraint_template")')
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.attribute("variable_2", "constrained_pin_transition")
+    writer.line('index_1 ("1, 2, 3");')
+    writer.line('index_2 ("1, 2, 3");')
+    writer.close()
+    writer.open('lu_table_template ("width_template")')
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.line('index_1 ("1, 2, 3");')
+    writer.close()
 
 
 def pg_pins(writer):
@@ -136,37 +150,104 @@ def pg_pins(writer):
         writer.close()
 
 
-def cell_group(writer, entry, tables):
-    cell = logic.Cell(entry)
-    slews, loads = tables["slews"], tables["loads"]
-    writer.open(f'cell ("{cell.name}")')
-    writer.attribute("area", number(entry["sites"] * SITE[0] * SITE[1]))
-    leakage = tables["leakage"]
+def leakage_groups(writer, leakage):
     writer.attribute("cell_leakage_power", number(sum(item["value"] for item in leakage) / len(leakage)))
     for item in leakage:
         writer.open("leakage_power ()")
         writer.attribute("when", item["when"], True)
         writer.attribute("value", number(item["value"]))
         writer.close()
+
+
+def input_pin(writer, pin, tables, clock=False):
+    capacitance = tables["capacitance"][pin]
+    writer.open(f'pin ("{pin}")')
+    writer.attribute("direction", "input")
+    if clock:
+        writer.attribute("clock", "true")
+    writer.attribute("related_power_pin", "VPWR", True)
+    writer.attribute("related_ground_pin", "VGND", True)
+    writer.attribute("capacitance", number(capacitance["mean"]))
+    writer.attribute("rise_capacitance", number(capacitance["rise"]))
+    writer.attribute("fall_capacitance", number(capacitance["fall"]))
+    writer.attribute("max_transition", number(MAX_TRANSITION))
+    for power in tables["pin_power"]:
+        if power["pin"] != pin:
+            continue
+        writer.open("internal_power ()")
+        writer.attribute("when", power["when"], True)
+        writer.table("rise_power", "input_energy_template", tables["slews"], values=power["rise"])
+        writer.table("fall_power", "input_energy_template", tables["slews"], values=power["fall"])
+        writer.close()
+
+
+def flop_group(writer, entry, tables):
+    """A rising-edge flop: the state, CLK with its pulse widths, D with setup and hold, and Q
+    with clock to Q."""
+    slews, loads = tables["slews"], tables["loads"]
+    constraint = tables["constraint_slews"]
+    limits = tables["constraints"]
+    writer.open(f'cell ("{entry["name"]}")')
+    writer.attribute("area", number(entry["sites"] * SITE[0] * SITE[1]))
+    leakage_groups(writer, tables["leakage"])
+    writer.open('ff ("IQ", "IQ_N")')
+    writer.attribute("clocked_on", "CLK", True)
+    writer.attribute("next_state", "D", True)
+    writer.close()
+    pg_pins(writer)
+    input_pin(writer, "CLK", tables, clock=True)
+    writer.open("timing ()")
+    writer.attribute("related_pin", "CLK", True)
+    writer.attribute("timing_type", "min_pulse_width")
+    guarded = {name: [value * (1 + WIDTH_GUARD) for value in limits["width"][name]] for name in ("high", "low")}
+    writer.table("rise_constraint", "width_template", constraint, values=guarded["high"])
+    writer.table("fall_constraint", "width_template", constraint, values=guarded["low"])
+    writer.close()
+    writer.close()
+    input_pin(writer, "D", tables)
+    for kind in ("setup", "hold"):
+        writer.open("timing ()")
+        writer.attribute("related_pin", "CLK", True)
+        writer.attribute("timing_type", f"{kind}_rising")
+        writer.table("rise_constraint", "constraint_template", constraint, constraint, limits[kind]["rise"])
+        writer.table("fall_constraint", "constraint_template", constraint, constraint, limits[kind]["fall"])
+        writer.close()
+    writer.close()
+    writer.open('pin ("Q")')
+    writer.attribute("direction", "output")
+    writer.attribute("related_power_pin", "VPWR", True)
+    writer.attribute("related_ground_pin", "VGND", True)
+    writer.attribute("function", "IQ", True)
+    writer.attribute("max_capacitance", number(loads[-1]))
+    writer.attribute("max_transition", number(MAX_TRANSITION))
+    writer.open("timing ()")
+    writer.attribute("related_pin", "CLK", True)
+    writer.attribute("timing_sense", "non_unate")
+    writer.attribute("timing_type", "rising_edge")
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        writer.table(name, "delay_template", slews, loads, tables["clock_to_q"][name])
+    writer.close()
+    writer.open("internal_power ()")
+    writer.attribute("related_pin", "CLK", True)
+    writer.table("rise_power", "energy_template", slews, loads, tables["power"]["rise"])
+    writer.table("fall_power", "energy_template", slews, loads, tables["power"]["fall"])
+    writer.close()
+    writer.close()
+    writer.close()
+
+
+def cell_group(writer, entry, tables):
+    if tables.get("sequential"):
+        flop_group(writer, entry, tables)
+        return
+    cell = logic.Cell(entry)
+    slews, loads = tables["slews"], tables["loads"]
+    writer.open(f'cell ("{cell.name}")')
+    writer.attribute("area", number(entry["sites"] * SITE[0] * SITE[1]))
+    leakage_groups(writer, tables["leakage"])
     pg_pins(writer)
     for pin in cell.inputs:
-        capacitance = tables["capacitance"][pin]
-        writer.open(f'pin ("{pin}")')
-        writer.attribute("direction", "input")
-        writer.attribute("related_power_pin", "VPWR", True)
-        writer.attribute("related_ground_pin", "VGND", True)
-        writer.attribute("capacitance", number(capacitance["mean"]))
-        writer.attribute("rise_capacitance", number(capacitance["rise"]))
-        writer.attribute("fall_capacitance", number(capacitance["fall"]))
-        writer.attribute("max_transition", number(MAX_TRANSITION))
-        for power in tables["pin_power"]:
-            if power["pin"] != pin:
-                continue
-            writer.open("internal_power ()")
-            writer.attribute("when", power["when"], True)
-            writer.table("rise_power", "input_energy_template", slews, values=power["rise"])
-            writer.table("fall_power", "input_energy_template", slews, values=power["fall"])
-            writer.close()
+        input_pin(writer, pin, tables)
         writer.close()
     for output in cell.outputs:
         writer.open(f'pin ("{output}")')

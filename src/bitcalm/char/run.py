@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bitcalm import ROOT, corners, library, spice
-from bitcalm.char import decks, grid, kit, logic
+from bitcalm.char import decks, flops, grid, kit, logic
 
 OUT = ROOT / "build" / "char"
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
@@ -31,16 +31,30 @@ class CharError(Exception):
 
 @dataclass
 class Job:
+    """One ngspice process: a deck, or a search session. work(folder) returns the figures of
+    each arc group by plain name."""
     corner: str
     cell: str
     group: str
-    deck: str
-    figures: list
-    prefixes: dict
+    work: object
+    weight: int
 
     @property
     def folder(self):
         return OUT / self.corner / self.cell / self.group
+
+
+def deck_job(corner, cell, group, deck, figures, prefixes):
+    """A job of a batch deck whose figures are printed as PREFIX.NAME."""
+    def work(folder):
+        found = spice.run(deck, folder, figures)
+        by_prefix = {prefix: name for name, prefix in prefixes.items()}
+        split = {}
+        for name, value in found.items():
+            prefix, plain = name.split(".", 1)
+            split.setdefault(by_prefix[prefix], {})[plain] = value
+        return split
+    return Job(corner.name, cell.name, group, work, len(figures))
 
 
 def cores():
@@ -55,6 +69,8 @@ def points(slews, loads):
 def jobs(cell, corner, limits, loads, netlist):
     """The groups of one cell at one corner: the arcs of each moving pin over the whole grid,
     and the quiet arcs with the leakage states at the reference load."""
+    if isinstance(cell, flops.Flop):
+        return flop_jobs(cell, corner, limits, loads, netlist)
     full = points(grid.SLEWS, loads)
     single = points(grid.SLEWS, [grid.REFERENCE[1]])
     arcs = cell.arcs()
@@ -63,24 +79,40 @@ def jobs(cell, corner, limits, loads, netlist):
         moving = [arc for arc in arcs if arc.pin == pin and arc.kind in ("delay", "enable", "disable")]
         if moving:
             deck, figures, prefixes = decks.write(cell, corner, limits, f"arcs of {pin}", moving, full, netlist)
-            found.append(Job(corner.name, cell.name, pin, deck, figures, prefixes))
+            found.append(deck_job(corner, cell, pin, deck, figures, prefixes))
     still = [arc for arc in arcs if arc.kind in ("quiet", "floating")]
     deck, figures, prefixes = decks.write(cell, corner, limits, "quiet arcs and leakage", still, single,
                                           netlist, with_leakage=True)
-    found.append(Job(corner.name, cell.name, "quiet", deck, figures, prefixes))
+    found.append(deck_job(corner, cell, "quiet", deck, figures, prefixes))
+    return found
+
+
+def flop_jobs(cell, corner, limits, loads, netlist):
+    """Clock to Q over the grid, the quiet arcs and leakage, and the three searches."""
+    deck, figures, prefix = flops.clock_to_q(cell, corner, limits, points(grid.SLEWS, loads), netlist)
+    found = [deck_job(corner, cell, "clock", deck, figures, {"clock": prefix})]
+    deck, figures, instances = flops.quiet(cell, corner, limits, points(grid.SLEWS, [grid.REFERENCE[1]]), netlist)
+    found.append(deck_job(corner, cell, "quiet", deck, figures,
+                          {name: found_prefix for name, (found_prefix, *_) in instances.items()}))
+    deck, figures, instances = flops.leakage(cell, corner, limits, netlist)
+    found.append(deck_job(corner, cell, "leakage", deck, figures,
+                          {name: found_prefix for name, (found_prefix, *_) in instances.items()}))
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS]
+    for kind in ("setup", "hold", "width"):
+        def work(folder, kind=kind):
+            text, nodes = flops.search_netlist(cell, corner, limits, kind, netlist)
+            with spice.Session(text, folder) as session:
+                trials = flops.Trials(session, kind, nodes, corner, limits)
+                answers = flops.constraints(trials, kind, slews, limits,
+                                            label=f"{cell.name} at {corner.name}: ")
+            return {kind: {f"{i}_{j}": list(value) for (i, j), value in answers.items()} | {"trials": trials.count}}
+        found.append(Job(corner.name, cell.name, kind, work, 10 ** 6))
     return found
 
 
 def execute(job):
-    """Runs one group, and returns its figures by arc group and plain name."""
     started = time.monotonic()
-    figures = spice.run(job.deck, job.folder, job.figures)
-    by_prefix = {prefix: group for group, prefix in job.prefixes.items()}
-    split = {}
-    for name, value in figures.items():
-        prefix, plain = name.split(".", 1)
-        split.setdefault(by_prefix[prefix], {})[plain] = value
-    return job, split, time.monotonic() - started
+    return job, job.work(job.folder), time.monotonic() - started
 
 
 def table(figures, name, slews, loads, scale=1.0, offset=None):
@@ -180,7 +212,8 @@ def characterise(cell_names, corner_names, workers, say=print):
     unknown = [name for name in cell_names if name not in entries]
     if unknown:
         raise CharError(f"not in library.toml: {', '.join(unknown)}")
-    chosen = [logic.Cell(entries[name]) for name in cell_names]
+    chosen = [flops.Flop(entries[name]) if "sequential" in entries[name] else logic.Cell(entries[name])
+              for name in cell_names]
     picked = corners.pick(corner_names)
     kit_library = kit.read(kit.path(), sorted({cell.nearest for cell in chosen}))
     limits = kit.thresholds(kit_library)
@@ -193,7 +226,7 @@ def characterise(cell_names, corner_names, workers, say=print):
                 raise CharError(f"{netlist}: no extracted netlist; run make first")
             queue += jobs(cell, corner, limits, loads[cell.name], netlist)
     # the longest groups first, so that the pool ends together
-    queue.sort(key=lambda job: -len(job.figures))
+    queue.sort(key=lambda job: -job.weight)
     results = {}
     seconds = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -203,7 +236,8 @@ def characterise(cell_names, corner_names, workers, say=print):
     written = []
     for corner in picked:
         for cell in chosen:
-            tables = reduce(cell, corner, loads[cell.name], results[(corner.name, cell.name)])
+            reducer = flops.reduce if isinstance(cell, flops.Flop) else reduce
+            tables = reducer(cell, corner, loads[cell.name], results[(corner.name, cell.name)])
             tables["seconds"] = seconds[(corner.name, cell.name)]
             path = OUT / corner.name / f"{cell.name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -218,13 +252,14 @@ def characterise(cell_names, corner_names, workers, say=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitcalm.char.run", description=__doc__.split("\n")[0])
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
-    parser.add_argument("--cell", action="append", help="a combinational or three-state cell (default: all)")
+    parser.add_argument("--cell", action="append", help="a cell of library.toml (default: all)")
     parser.add_argument("-j", "--jobs", type=int, default=cores(), help="ngspice runs at once")
     args = parser.parse_args(argv)
-    names = args.cell or [entry["name"] for entry in library.cells() if "sequential" not in entry]
+    names = args.cell or library.names()
     try:
         characterise(names, args.corner, args.jobs)
-    except (CharError, corners.CornerError, kit.KitError, spice.SpiceError, logic.LogicError) as error:
+    except (CharError, corners.CornerError, kit.KitError, spice.SpiceError, logic.LogicError,
+            flops.SearchError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     return 0
