@@ -1,7 +1,6 @@
 """The committed typical-corner Liberty against hand-built decks of the same arcs, run by
 ngspice on the extracted cells. These decks share no code with the characteriser."""
 
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -14,9 +13,6 @@ from bitcalm.studies import decks
 CASES = ROOT / "tests" / "cases" / "char"
 LIBERTY = ROOT / "lib" / "bitcalm_tt_025C_1v80.lib"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
-
 @pytest.fixture(scope="module")
 def library():
     return parse_liberty(LIBERTY.read_text())
@@ -25,14 +21,15 @@ def library():
 FIGURES = {"mux2_a0_reference.sp": ["rise0", "rise1", "fall0", "fall1"],
            "einvp_a_reference.sp": ["rise", "fall"],
            "einvp_disable.sp": ["one_to_z", "zero_to_z"],
-           "mux2_s_ac.sp": ["c00", "c01", "c10", "c11"]}
+           "mux2_s_ac.sp": ["c00", "c01", "c10", "c11"],
+           "dffcg_clock_energy.sp": ["rise0", "fall0", "rise1", "fall1", "end0", "end1"]}
 
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     """The figures of every deck at the typical corner, from runs side by side."""
     corner = corners.pick(["tt_025C_1v80"])[0]
-    for cell in ("bcr_mux2_1", "bcr_einvp_1"):
+    for cell in ("bcr_mux2_1", "bcr_einvp_1", "bcr_dffcg_1"):
         if not (ROOT / "build" / "extracted" / f"{cell}.spice").is_file():
             pytest.fail("build/extracted holds no netlist; run make first")
     out = tmp_path_factory.mktemp("decks")
@@ -107,3 +104,47 @@ def test_mux2_s_capacitance_against_ac_small_signal(library, measured):
     liberty = float(pin["capacitance"]) * 1e-12
     ac = max(found.values())
     assert abs(liberty - ac) <= 0.10 * ac
+
+
+def test_dffcg_clock_energy_against_a_second_simulation(library, measured):
+    """The CLK energy of the gated flop with D equal to Q is a rise and a fall of about 2 fJ of
+    opposite sign, whose sum the sign-off judges with a bound it cannot hold a figure this small
+    to. Each edge is held here to the hand-built deck."""
+    found = measured["dffcg_clock_energy.sp"]
+    assert found["end0"] < 0.1 and found["end1"] > 1.7
+    pin = library.get_group("cell", "bcr_dffcg_1").get_group("pin", "CLK")
+    groups = {str(group["when"]).strip('"'): group for group in pin.get_groups("internal_power")}
+    for when, rise, fall in (("!D&!Q", found["rise0"], found["fall0"]), ("D&Q", found["rise1"], found["fall1"])):
+        for name, deck in (("rise_power", rise), ("fall_power", fall)):
+            liberty = numbers_at(groups[when], name, 2) * 1e-12
+            assert abs(liberty - deck) <= 0.1 * abs(deck), (when, name, liberty, deck)
+
+
+def numbers_at(group, name, index):
+    tables = group.get_groups(name)
+    assert len(tables) == 1
+    return float(tables[0].get_array("values")[0][index])
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
+def test_dffcg_least_low_pulse_captures_at_every_slew(corner_name, tmp_path):
+    """The hazard bench excuses captures below the Liberty's least CLK low pulse, so a pulse of
+    that width must capture at each of the table's slews, at every corner."""
+    library = parse_liberty((ROOT / "lib" / f"bitcalm_{corner_name}.lib").read_text())
+    pin = library.get_group("cell", "bcr_dffcg_1").get_group("pin", "CLK")
+    widths = [group for group in pin.get_groups("timing") if str(group["timing_type"]) == "min_pulse_width"]
+    assert len(widths) == 1
+    low = widths[0].get_group("fall_constraint")
+    assert [round(value, 4) for value in low.get_array("index_1")[0]] == [0.01, 0.5, 1.5]
+    values = [float(value) for value in low.get_array("values")[0]]
+    text = (CASES / "dffcg_low_pulse.sp").read_text()
+    line = ".param w0=1n w1=1n w2=1n"
+    assert line in text
+    deck = tmp_path / "dffcg_low_pulse.sp"
+    deck.write_text(text.replace(line, ".param " + " ".join(f"w{k}={value}n" for k, value in enumerate(values))))
+    corner = corners.pick([corner_name])[0]
+    expect = [f"{name}{k}" for name in ("start", "end") for k in range(3)]
+    found = spice.parse(decks.run_one(deck, corner, out=tmp_path / "run"), expect)
+    for k in range(3):
+        assert found[f"start{k}"] < 0.1 * corner.vdd
+        assert found[f"end{k}"] > 0.9 * corner.vdd, f"slew {k}: a low pulse of {values[k]} ns does not capture"
