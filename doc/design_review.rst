@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R20 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
+This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R19 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, and bcr_einvp_1 and bcr_mux2_1 are characterised at those corners, so most covering tests and runs are still to come. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, and the four cells are characterised at those corners, so the covering tests and runs that remain are those of the benches and the block. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -58,8 +58,8 @@ Findings
      - high
      - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
      - The energy follows the sign-off's definition and is tried against ``arcs`` on the first flop. If the sign-off cannot judge it, a ``tool:`` row and an own check against a second simulation stand in. No device is resized for it.
-     - ``signoff run --only arcs`` on bcr_dffcg_1.
-     - Not yet, with the flop characterisation.
+     - ``signoff run --only arcs`` on bcr_dffcg_1, and ``tests/test_char_decks.py``.
+     - In part. The Liberty carries the CLK energy with D equal to Q as the sign-off defines it: a rise of −2.1 fJ and a fall of +2.1 fJ at tt_025C_1v80. ``signoff run --only arcs`` passes the item at all three corners, with a sum of 0.023 fJ in Liberty against 0.148 fJ in its own run at tt_025C_1v80, so its bound cannot hold a figure this near zero. The item stands under the ``tool:`` row ``own:arcs:bcr_dffcg_1/energy/CLK``, and a hand-built deck (``tests/cases/char/dffcg_clock_energy.sp``) holds each edge's energy at tt_025C_1v80 within 10%. No device was resized.
    * - R8
      - medium
      - 64 steps over 10 ns are 156 ps apart, wider than the whole tt setup of the kit flop (51 to 103 ps). A setup 150 ps too optimistic, or a hazard 50 to 100 ps wide at a CLK edge, can pass unseen.
@@ -121,18 +121,24 @@ Findings
      - The conditional keeper. A stretch row bounds the clock energy against dfxtp_1 at activity 0.5.
      - The clock-energy bench at activity 0.5.
      - Not yet, with the clock-energy bench. On the extracted redrawn cell (``tests/cases/dffcg_extracted/energy.sp``, 100 cycles) a data change costs 131.5 fJ at tt against 47.1 fJ for dfxtp_1, 2.79 times at every corner, and the cell costs more than dfxtp_1 above an activity of 0.52 to 0.54. The contest is gone, but most of the cost stays (R27).
+   * - R19
+     - high
+     - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
+     - The bracket widens only its failing side and falls back to a cold search of the whole range after two doublings, and a range with no answer fails the run. The hazard sweep is narrowed, and each bench is timed at one corner with a budget a corner.
+     - ``tests/test_char_search.py``, and ``reports/ci_times.md`` for each bench and corner.
+     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench is not built yet.
    * - R20
      - high
      - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.
      - One grid by value at every corner: the kit's tt slews, the nearest hd cell's tt loads and constraint slews of 0.01, 0.5 and 1.5 ns. The reference point is 0.0531 ns and 3.5 fF, and the kit is read by interpolation.
      - The characteriser's grid tests (``tests/test_char_grid.py``, ``tests/test_char_kit.py``) and the kit comparison's own check.
-     - In part. The delay grids are built and tested, and the loads are read from the kit's tt Liberty of the nearest hd cell. The constraint slews and the kit comparison are not built yet.
+     - In part. The delay grids and the constraint slews are built and tested, and the loads are read from the kit's tt Liberty of the nearest hd cell (dfxtp_1's for both flops). The kit comparison is not built yet.
    * - R21
      - medium
      - A CLK low phase of 880 ps (ss, −40 C, schematic) lifts ``ckg`` to 1.21 V and Q does not take D, while 900 ps captures. The low-phase-width group counted this as a missing edge with D far outside the window.
      - Cases below the corner's Liberty minimum low pulse width are excused from the missing-edge count but still count false edges and runts, and a test holds that Liberty figure above the simulated threshold.
      - The hazard bench's low-phase group and its classifier test.
-     - Not yet, with the hazard bench and the flop characterisation. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
+     - In part. The Liberty holds the least CLK low pulse of bcr_dffcg_1 at each corner and CLK slew, found with the 10% criterion of setup and hold, and ``tests/test_char_decks.py`` shows that a low pulse of that width captures at each of the three slews at every corner (``tests/cases/char/dffcg_low_pulse.sp``). The hazard bench is not built yet. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
    * - R22
      - medium
      - With the conditional keeper, a 650 ps D pulse in the low phase latches ``ckg`` high until the next rising edge, and power-up with CLK low can settle with ``ckg`` high, both correctly, yet the glitch row read them as 50 to 100% excursions.

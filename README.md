@@ -33,7 +33,7 @@ Decks that include a netlist from `build/extracted` need `make` to have run firs
 
 ## Characterisation
 
-The characteriser `bitcalm.char` runs ngspice on the netlists that `signoff extract` writes to `build/extracted`, with the kit's models, at each corner of the specification (tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60). It covers the combinational and three-state cells; the flops are not characterised yet.
+The characteriser `bitcalm.char` runs ngspice on the netlists that `signoff extract` writes to `build/extracted`, with the kit's models, at each corner of the specification (tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60). It covers the combinational, three-state and rising-edge flop cells of `library.toml`.
 
 ```
 python -m bitcalm.char.run [--corner NAME]... [--cell NAME]... [-j N]
@@ -41,7 +41,7 @@ python -m bitcalm.char.liberty [--corner NAME]...
 python -m bitcalm.char.verilog
 ```
 
-`run` writes one deck for each cell, corner and moving input, plus one for the quiet arcs and leakage of each cell, under `build/char/CORNER/CELL/GROUP`. Each deck loops over its grid points in `.control` with `alterparam` and `reset`, so the models load once a deck. Each arc of a deck is an instance of the cell with its own sources and supply. The decks go to a pool of one ngspice run a core (`-j` sets another count), and the tables of each cell go to `build/char/CORNER/CELL.json`. `liberty` writes `build/lib/bitcalm_CORNER.lib` from them, and `verilog` writes `build/verilog/CELL.v` from the body in `verilog/body` with a `specify` block read from the typical Liberty at the reference point. A path delay that comes out negative is written as 0, and the command says so.
+`run` writes one deck for each cell, corner and moving input, plus one for the quiet arcs and leakage of each cell, under `build/char/CORNER/CELL/GROUP`. A flop has a deck for clock to Q, one for its quiet arcs and one for leakage, and a search for each of setup, hold and pulse width. Each deck loops over its grid points in `.control` with `alterparam` and `reset`, so the models load once a deck. Each arc of a deck is an instance of the cell with its own sources and supply. The decks go to a pool of one ngspice run a core (`-j` sets another count), and the tables of each cell go to `build/char/CORNER/CELL.json`. `liberty` writes `build/lib/bitcalm_CORNER.lib` from them, and `verilog` writes `build/verilog/CELL.v` from the body in `verilog/body` with a `specify` block read from the typical Liberty at the reference point. A path delay that comes out negative is written as 0, and the command says so.
 
 Every corner uses the same grids. Input transition has the seven points of the kit's tt tables (0.01 to 1.5 ns), and load has the seven points of the nearest hd cell's tt delay tables, read from the kit's Liberty. The reference point is 0.0531 ns and 3.5 fF. Thresholds, slew thresholds and derate are those of the kit's Liberty header, and inputs are straight ramps.
 
@@ -53,8 +53,14 @@ Every corner uses the same grids. Input transition has the seven points of the k
 | internal energy | energy from VPWR and VPB over each edge's window, less the leakage at the window's end and, for a rising output, less the load's CV². Input pins carry their own energy in the states that leave the outputs still, and each output's energy has one group a side state |
 | pin capacitance | charge into the pin over the swing at the reference slew, the largest over side states, for Z with its driver off |
 | leakage | supply power at an operating point, one value an input state |
+| clock to Q (flops) | CLK 50% to Q 50% and Q's transition, over CLK slew and Q load, with D moved at the reference slew long before each edge |
+| setup, hold (flops) | the least separation of D's and CLK's 50% points at which Q takes the new value within 10% of its delay with D far from the edge, over CLK and D slews of 0.01, 0.5 and 1.5 ns at 3.5 fF, by bisection to 1 ps |
+| pulse width (flops) | the least 50% width of a CLK high and of a CLK low pulse with the same criterion, over CLK slew, written 5% wider, because a pulse just narrower than the least passing one does not capture at all |
+| CLK and D energy (flops) | CLK toggling with D equal to Q, and D toggling with CLK low and with CLK high, at 3.5 fF |
 
-The sign-off's `arcs` check simulates the tables again. It does not simulate `three_state_disable` entries, so the disable times are compared with a hand-built deck in `tests/test_char_decks.py`, and the item stays open as a `tool:` row of `signoff/pending`.
+A flop's state cannot be chosen at an operating point, so every flop run starts from zero node voltages and an initial CLK pulse captures the old value of Q. The leakage of each state of CLK, D and Q is read after 1 ms, when floating nodes have settled. Setup, hold and pulse width come from one ngspice process a search that takes each trial from the last result over a pipe, with the two searches of a kind (D rising and falling, or CLK high and low) as two instances in the same runs. The first grid point searches the whole range (setup −1.5 to 4 ns, hold −3 to 3 ns, width 0.01 to 4 ns). Each later point simulates both ends of a bracket of ±32 ps about its neighbour's answer, doubles only a side that does not bracket, and after two doublings searches the whole range again. A range that holds no answer fails the run.
+
+The sign-off's `arcs` check simulates the tables again. It does not simulate `three_state_disable` entries, so the disable times are compared with a hand-built deck in `tests/test_char_decks.py`, and the item stays open as a `tool:` row of `signoff/pending`. The CLK energy of bcr_dffcg_1 with D equal to Q is a rise and a fall of about 2 fJ of opposite sign, whose sum the sign-off passes with a bound too loose to hold it to. The same test holds each of the two edges to a hand-built deck within 10%, and a `tool:` row names the item.
 
 ## Cells
 
@@ -62,8 +68,8 @@ The sign-off's `arcs` check simulates the tables again. It does not simulate `th
 |---|---|---|---|---|
 | bcr_einvp_1 | Z = !A while TE is high, else high impedance | 5 | einvp_1 (5 sites) | drawn and characterised, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at all three corners |
 | bcr_mux2_1 | X = S ? A1 : A0 | 10 | mux2_1 (9 sites) | drawn and characterised, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at all three corners |
-| bcr_dfftg_1 | Q takes D at each rising edge of CLK | 16 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
-| bcr_dffcg_1 | as bcr_dfftg_1; the inner clock runs only while D differs from Q | 27 | dfxtp_1 (16 sites) | drawn, passes drc, abutment, lvs, pex, lef, original and logic at all three corners |
+| bcr_dfftg_1 | Q takes D at each rising edge of CLK | 16 | dfxtp_1 (16 sites) | drawn and characterised, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at all three corners |
+| bcr_dffcg_1 | as bcr_dfftg_1; the inner clock runs only while D differs from Q | 27 | dfxtp_1 (16 sites) | drawn and characterised, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at all three corners |
 
 The family cells are listed in `signoff/pending` until they are drawn.
 
