@@ -8,10 +8,12 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
+export PYTHON
 
-.PHONY: all setup views extract char test cell edges update clean
+.PHONY: all setup views extract char block test cell edges update clean
 
-all: setup views extract char
+all: setup views extract char block
 
 setup:
 	@$(STAGE) setup tools/setup.sh
@@ -25,6 +27,11 @@ extract: views
 # Liberty and Verilog from ngspice runs on the extracted cells, one run a core
 char: extract
 	@$(STAGE) characterisation sh -c '$(PYTHON) -m bitcalm.char.run && $(PYTHON) -m bitcalm.char.liberty && $(PYTHON) -m bitcalm.char.verilog'
+
+# cfgreg16: mapped by Yosys onto the library, then placed and routed by the installed
+# OpenROAD-flow-scripts in its own folder under build/block
+block: char
+	@$(STAGE) block block/build.sh
 
 test: all
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
