@@ -3,7 +3,7 @@ Design review
 
 This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R19 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist, and the four cells are characterised at those corners, so the covering tests and runs that remain are those of the benches and the block. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist. The four cells are characterised at those corners, and the block cfgreg16 is mapped, placed and routed with them. The covering tests and runs that remain are those of the benches, the block simulation and the family stage. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - With ``if (shift) q <= {q[14:0], sin}``, Yosys folds each hold mux into ``$_DFFE_PP_``, so the ``$_MUX_`` techmap finds nothing and ``dfflibmap`` maps every register onto the smaller flop. The block then holds no bcr_dffcg_1 or bcr_mux2_1, and ``routed`` fails.
      - ``dfflegalize -cell $_DFF_P_ 01`` runs first, then the ``$_MUX_`` and ``$_TBUF_`` techmap, then ``dfflibmap -dont_use`` per register module.
      - The mapping-count test, which fails when a library cell is missing.
-     - Not yet, with the block.
+     - Yes for the central stage. ``block/synth.tcl`` runs ``dfflegalize`` first, and ``tests/test_block.py`` maps the block onto the committed Liberty and finds 16 bcr_dffcg_1, 16 bcr_mux2_1, 3 bcr_dfftg_1 and 16 bcr_einvp_1. With bcr_dffcg_1 or bcr_mux2_1 left out of a copy of the Liberty the mapping fails. The routed block passes ``signoff run --only routed``. The family cells follow with their stage.
    * - R2
      - high
      - A master built from a TG, an inverter and a feedback TG to the same node has one inversion in its loop, so ``m1`` settles at the trip point when CLK rises. The slave, the gated core and the latch had the same loop.

@@ -75,6 +75,24 @@ The family cells are listed in `signoff/pending` until they are drawn.
 
 bcr_dffcg_1 takes 27 sites against the 24 that its plan set. The transmission-gate core and the output inverter, as in bcr_dfftg_1, take 14 of them, the comparator 7, and the clock gate with its conditional keeper and the `ckgb` inverter the rest. Three things set the count. The comparator, the clock gate and the core are three diffusion regions, because the clock gate's PMOS share node `x` on both sides of `ckg` and the comparator's nodes fit neither neighbour. Every met1 track is taken over the clock gate (Q and D pass to the comparator, `ckg`, and `ckgb` to the keeper), so CLK's pin reaches up beside the `ckgb` track for the router, which moves the VPWR contact and the `ckgb` inverter about 0.08 um further from CLK. The pads of the keeper gate and of the `ckgb` inverter stand beside their gates, a poly space from CLK. The numbers are in `src/bitcalm/cells/dffcg_1.py`.
 
+## The block cfgreg16
+
+`block/cfgreg16.v` is the configuration register that the library is built for: sixteen bits `q` that shift up with `sin` into bit 0 while `shift` is high and hold otherwise, registered `rsel` and `roe`, and a four-bit three-state readback `rdata`, which carries `q[4*rsel +: 4]` while the registered `roe` is high.
+
+`make` maps it and places and routes it (`block/build.sh`). Yosys reads it with `read_slang` and runs `block/synth.tcl`: the enable flops are split back into flops and muxes (`dfflegalize`), `block/techmap.v` maps each mux onto bcr_mux2_1 and each three-state buffer onto an hd inverter and bcr_einvp_1, `dfflibmap` maps the shift stage onto bcr_dffcg_1 and the control registers onto bcr_dfftg_1, and `abc` maps the enable decode onto hd cells. `python -m bitcalm.mapping` then holds the netlist to its library cells. OpenROAD-flow-scripts places and routes the netlist on the `sky130hd` platform (`block/config.mk`, a 10 ns clock in `block/constraint.sdc`), in `build/block`, with the hd twins of the library's functions kept out of repair. Its floorplan step keeps one driver of a net with several and removes the rest as dead logic, which would leave one bcr_einvp_1 on each `rdata` bit, so `block/keep_readback.tcl` holds every instance through that step. `block/slow_corner.tcl` times the routed block with its parasitics at ss_100C_1v60 and ss_n40C_1v60.
+
+| Figure | Value |
+|---|---|
+| library cells | 16 bcr_dffcg_1, 16 bcr_mux2_1, 3 bcr_dfftg_1, 16 bcr_einvp_1 |
+| hd cells from synthesis | 16 inv_1 and 4 enable-decode gates |
+| cells added by the flow | 28 tap cells, 21 timing-repair buffers (clkdlybuf4s50_1, for hold), 3 clock buffers and 1 clock inverter |
+| core area | 2275.9 um² (49.2 by 46.2 um) |
+| utilisation | 43.6% after synthesis, 56.7% routed |
+| worst setup slack, 10 ns clock | 6.37 ns at tt_025C_1v80 (the flow's report), 5.27 ns at ss_100C_1v60, 4.64 ns at ss_n40C_1v60 |
+| worst hold slack | 0.67 ns at tt_025C_1v80, 1.16 ns at ss_100C_1v60, 1.27 ns at ss_n40C_1v60 |
+
+The figures come from the `make block` run on 2026-12-20 that the sign-off's `routed` check judged, and its reports in `build/block` (`reports/.../6_finish.rpt`, `logs/.../6_report.json` and `slow_corner.rpt`). `signoff run --only routed` passes: the block uses every row cell as now drawn, and its GDS is clean in DRC and LVS. `signoff run --early` on the placed database (`3_place.odb`) ends with `SIGNOFF ERROR: --early takes a block's .odb, .def or synthesised .v file` for this configuration, so that item stands as a `tool:` row of `signoff/pending`.
+
 ## Layout conventions
 
 Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. bcr_dffcg_1 runs the same core on `ckg` and `ckgb`, with `ckg` on the middle track alone and `ckgb` on the two outer tracks, joined at the `ckgb` inverter's output strap, so that `ckg` leaves the clock gate on one track. A fifth track under them carries Q back to the comparator, and D crosses the clock gate on the latch-node track. `ckg` reaches the gates it drives through a single mcon on its drain strap, and the two `x` contacts of the clock gate are joined by li1 along the top of the cell, over a `ckg` contact drawn low in the 0.84 um `eq` PMOS. The inner nets `ckg`, `ckgb`, `eq`, `x` and `kn` carry plain labels, so that benches can probe them. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
@@ -88,6 +106,7 @@ Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows 
 | `rules` | the kit's edge table (generated) and the design-rule table |
 | `cdl`, `verilog`, `lef`, `lib` | schematics, functional models (generated from `verilog/body`), committed LEF and Liberty views |
 | `library.toml` | the cell list |
+| `block` | RTL, Yosys script and techmap, OpenROAD-flow-scripts configuration, SDC and flow hooks of cfgreg16 |
 | `signoff` | sign-off configuration, locked limits, open items |
 | `tests` | pytest tests, study decks (`cases`) and planted faults (`faults`) |
 | `doc` | design review table |
