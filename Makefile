@@ -34,6 +34,7 @@ block: char
 	@$(STAGE) block block/build.sh
 
 test: all
+	@$(STAGE) simulation tests/block/simulate.sh
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
 	@echo "open items (signoff/pending):"

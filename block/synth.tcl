@@ -37,7 +37,6 @@ abc -liberty $kit -dont_use *mux2* -dont_use *einvp* -dont_use *ebufn* -dont_use
 opt_clean
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
-splitnets -ports
 opt_clean -purge
 # each rdata bit is driven by four bcr_einvp_1, which check reports as conflicting drivers;
 # the mapping test holds the bus to exactly that

@@ -69,10 +69,11 @@ def check(text, libraries, expected=EXPECTED):
     drivers = Counter()
     for cell, name, connections in found:
         for port, net in re.findall(r"\.(\w+)\s*\(\s*(\\?[^\s)]+)\s*\)", connections):
-            if net.lstrip("\\").startswith("rdata") and port in ("X", "Y", "Z", "Q", "HI", "LO"):
+            net = net.lstrip("\\")
+            if net.startswith("rdata") and port in ("X", "Y", "Z", "Q", "HI", "LO"):
                 drivers[(net, cell)] += 1
     for bit in range(4):
-        net = f"\\rdata[{bit}]"
+        net = f"rdata[{bit}]"
         by_cell = {cell: count for (driven, cell), count in drivers.items() if driven == net}
         if by_cell != {"bcr_einvp_1": 4}:
             raise MappingError(f"rdata[{bit}] is driven by {by_cell or 'nothing'}, not by four bcr_einvp_1")
