@@ -150,7 +150,7 @@ Findings
      - The bcr_einvp_1 disable time measured as a 10% move can come out negative, because Z moves before TE crosses 50%, and a simulation that checks the internal bus for z at all times then fails at each ``rsel`` change on a correct netlist.
      - The tables carry the measured value, nothing downstream depends on the disable being positive, and the block testbench checks the bus at a strobe before each clk edge.
      - ``tests/test_char_verilog.py`` and the block testbench.
-     - In part. At tt_025C_1v80 the extracted cell's 0 to Z time is negative at 26 of the 49 grid points, from −1.3 ps to −623 ps at 1.5 ns of slew and the least load, and −0.5 ps at the reference point. The tables keep these values. ``python -m bitcalm.char.verilog`` writes a negative path delay as 0 and says so, which a test holds. The block testbench is not built yet.
+     - Yes. At tt_025C_1v80 the extracted cell's 0 to Z time is negative at 26 of the 49 grid points, from −1.3 ps to −623 ps at 1.5 ns of slew and the least load, and −0.5 ps at the reference point. The tables keep these values. ``python -m bitcalm.char.verilog`` writes a negative path delay as 0 and says so, which a test holds. The block testbench (``tests/block/cfgreg16_tb.v``) compares ``rdata`` at a strobe 1 ns before each rising clk edge, and passes on the routed netlist.
    * - R24
      - high
      - CLK fall to ``ckg`` at 90% is over the 1 ns goal at ss. Schematic with wiring estimates: 1.40 / 1.49 ns at ss_n40C_1v60. Extracted redrawn cell (``capture.sp``): 1.17 / 1.08 ns at ss_n40C_1v60 and 1.01 / 0.93 ns at ss_100C_1v60, D rose / fell while CLK was high. Setup, which follows the same rise, is 1.03 / 1.21 ns at ss_n40C_1v60 (``setup.sp``), also over its 1 ns goal.

@@ -93,6 +93,10 @@ bcr_dffcg_1 takes 27 sites against the 24 that its plan set. The transmission-ga
 
 The figures come from the `make block` run on 2026-12-20 that the sign-off's `routed` check judged, and its reports in `build/block` (`reports/.../6_finish.rpt`, `logs/.../6_report.json` and `slow_corner.rpt`). `signoff run --only routed` passes: the block uses every row cell as now drawn, and its GDS is clean in DRC and LVS. `signoff run --early` on the placed database (`3_place.odb`) ends with `SIGNOFF ERROR: --early takes a block's .odb, .def or synthesised .v file` for this configuration, so that item stands as a `tool:` row of `signoff/pending`.
 
+### Simulation
+
+`make test` simulates the routed netlist (`6_final.v`) in Icarus with the library's Verilog models, their path delays on, and the kit's hd models (`tests/block/simulate.sh`). The testbench `tests/block/cfgreg16_tb.v` loads the words of `tests/cases/cfgreg16_patterns.hex`, which `tools/make_patterns.py` writes from a fixed seed: all zeros, all ones, walking ones and zeros, alternating bits and sixteen random words. For each word it shifts the word in, holds it for 32 cycles with `shift` low and checks that `q` does not move, reads it back a nibble at a time through `rsel` with `roe` high, and checks that `rdata` is high impedance while `roe` is low. Every value is compared at a strobe 1 ns before a rising clk edge, because a three-state bus can pass through z between drivers, and a three-state disable time can be negative. Each failing check prints a line that names the bits, and the run ends with `N passed, N failed`. A netlist that does not compile, a missing file or a run that ends without its closing line fails. The routed netlist gives 2962 passed, 0 failed; a copy of the testbench patched with `tests/faults/cfgreg16_tb_swap_q.patch`, which swaps bits 0 and 1 of `q`, fails on those bits (`tests/test_block_sim.py`).
+
 ## Layout conventions
 
 Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows need the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`. The VGND and VPWR rails are met1 over li1, as in the kit. The well and implant edges are read from the kit by `tools/read_kit_edges.py` into `rules/hd_edges.toml`, and the implant bands (NSDM, PSDM, HVTP) and the nitride poly cut are drawn across the full cell width as Magic mask hints, so that they merge with a neighbour's. Local wiring is li1 and poly. Where li1 and poly cannot cross, horizontal met1 straps inside the cell carry the net, and the LEF declares them as obstructions: bcr_mux2_1 joins the two halves of its transmission-gate output node on one, and bcr_dfftg_1 runs CLK, its complement (on two tracks, below and above CLK) and the two latch nodes that cross the clocked gates on four. bcr_dffcg_1 runs the same core on `ckg` and `ckgb`, with `ckg` on the middle track alone and `ckgb` on the two outer tracks, joined at the `ckgb` inverter's output strap, so that `ckg` leaves the clock gate on one track. A fifth track under them carries Q back to the comparator, and D crosses the clock gate on the latch-node track. `ckg` reaches the gates it drives through a single mcon on its drain strap, and the two `x` contacts of the clock gate are joined by li1 along the top of the cell, over a `ckg` contact drawn low in the 0.84 um `eq` PMOS. The inner nets `ckg`, `ckgb`, `eq`, `x` and `kn` carry plain labels, so that benches can probe them. Signal pins are li1 shapes, and each holds an mcon centred where an li1 track (x = 0.23 + 0.46 k) meets a met1 track (y = 0.17 + 0.34 m). The widths, spacings and enclosures the generator uses are in `rules/sky130_rules.toml`, each with its SKY130 rule name. In the tri-state stacks the enable devices sit next to the rails and the data devices next to the output, as in the kit; `doc/design_review.rst` (section Stack order of bcr_einvp_1) gives the reason and the simulated cost.
@@ -108,7 +112,7 @@ Cells sit on the kit's site `unithd` (0.46 by 2.72 um) and are tapless, so rows 
 | `library.toml` | the cell list |
 | `block` | RTL, Yosys script and techmap, OpenROAD-flow-scripts configuration, SDC and flow hooks of cfgreg16 |
 | `signoff` | sign-off configuration, locked limits, open items |
-| `tests` | pytest tests, study decks (`cases`) and planted faults (`faults`) |
+| `tests` | pytest tests, study decks and block patterns (`cases`), planted faults (`faults`) and the block testbench (`block`) |
 | `doc` | design review table |
 | `reports` | measured stage times |
 | `tools` | set-up, stage timer and generators of committed files |
