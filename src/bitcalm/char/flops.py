@@ -40,7 +40,7 @@ def pwl(points):
             if isinstance(last, (int, float)) and time <= last:
                 time = last + 1e-15
             last = time
-            time = f"{time:.6g}"
+            time = f"{time:.12g}"
         else:
             last = None
         text.append(f"{time} {value}")
