@@ -53,7 +53,7 @@ Findings
      - Nine cells at two corners, with 14-step bisection at every setup and hold point, take about 2,390 core-seconds. That is 20 minutes on two cores against a 15-minute line, and CI reaches about 63 minutes.
      - Each bisection after the first starts from its neighbour's answer ±32 ps in 6 steps (about 14 minutes for nine cells), and each stage is timed on two cores. S1 reopens this budget.
      - ``reports/ci_times.md`` from a measured run on this machine and on two cores.
-     - In part. The measured run covers every stage built so far, the block included. On two cores the characterisation of the four central cells takes 31.9 minutes against its line of 12, 63% of it in the flops' setup, hold and pulse-width searches, and the whole run 36.5 minutes (``reports/ci_times.md``). The benches are not built yet, so the total has no room left for them at this characterisation time.
+     - In part. The measured run covers every stage built so far, the block included. On two cores the characterisation of the four central cells takes 31.9 minutes against its line of 12, 63% of it in the flops' setup, hold and pulse-width searches, and the whole run 36.5 minutes (``reports/ci_times.md``). The clock-energy and hazard benches, with budgets of 3 and 4 minutes a corner on one core, are not built yet and will add to the total.
    * - R7
      - high
      - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
