@@ -156,27 +156,27 @@ class Deck:
         return "\n".join(self.body) + "\n.control\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
 
 
-def delay(deck, arc, points):
+def delay(deck, arc):
     """A data input rises and falls with the output enabled: delay and transition of both output
     edges, the energy of each, and the charge into the input."""
     prefix, node = deck.instance(dict(arc.side), arc.pin)
     deck.loads(node)
-    return prefix, lambda point, times: delay_lines(deck, arc, prefix, node, point, times)
-
-
-def delay_lines(deck, arc, prefix, node, point, times):
-    full, t1, t2, t3 = times
     pin, out = node(arc.pin), node(arc.output)
-    for edge_in, start, end in (("rise", t1, t2), ("fall", t2, t3)):
-        rising = (edge_in == "rise") == (arc.sense == "positive_unate")
-        edge_out = "rise" if rising else "fall"
-        deck.delay(prefix, f"cell_{edge_out}_{point.tag}", pin, edge_in, out, edge_out, start)
-        deck.transition(prefix, f"{edge_out}_transition_{point.tag}", out, rising, start)
-        deck.energy(prefix, f"{edge_out}_energy_{point.tag}", start, end)
-        deck.charge(prefix, f"pin_{edge_in}_charge_{point.tag}", f"v{arc.pin.lower()}_{prefix[1:]}", start, end)
+
+    def lines(point, times):
+        full, t1, t2, t3 = times
+        for edge_in, start, end in (("rise", t1, t2), ("fall", t2, t3)):
+            rising = (edge_in == "rise") == (arc.sense == "positive_unate")
+            edge_out = "rise" if rising else "fall"
+            deck.delay(prefix, f"cell_{edge_out}_{point.tag}", pin, edge_in, out, edge_out, start)
+            deck.transition(prefix, f"{edge_out}_transition_{point.tag}", out, rising, start)
+            deck.energy(prefix, f"{edge_out}_energy_{point.tag}", start, end)
+            deck.charge(prefix, f"pin_{edge_in}_charge_{point.tag}", f"v{arc.pin.lower()}_{prefix[1:]}",
+                        start, end)
+    return prefix, lines
 
 
-def enable(deck, arc, points):
+def enable(deck, arc):
     """The enable input turns the output on, from the other rail, and off again: delay and
     transition of the enable, and the energy of both. A large resistor holds Z at the other
     rail while the driver is off."""
@@ -201,7 +201,7 @@ def enable(deck, arc, points):
     return prefix, lines
 
 
-def disable(deck, arc, points):
+def disable(deck, arc):
     """The enable input turns the driven output off at t1, with a resistor to the other rail:
     the time from the input's threshold until Z has moved MOVE of VDD from its level just
     before t1. Z can move before the input crosses its threshold, so the time can be
@@ -233,7 +233,7 @@ def disable(deck, arc, points):
     return prefix, lines
 
 
-def quiet(deck, arc, points):
+def quiet(deck, arc):
     """An input rises and falls while every output stays: its own energy and charge."""
     prefix, node = deck.instance(dict(arc.side), arc.pin)
     deck.loads(node)
@@ -248,7 +248,7 @@ def quiet(deck, arc, points):
     return prefix, lines
 
 
-def floating(deck, arc, points):
+def floating(deck, arc):
     """A three-state output, its driver off, is driven from outside: the charge into it."""
     prefix, node = deck.instance(dict(arc.side), arc.pin)
 
@@ -290,7 +290,7 @@ def write(cell, corner, limits, title, arcs, points, netlist, with_leakage=False
         prefixes["leakage"] = leakage(deck)
     writers = []
     for arc in arcs:
-        prefix, lines = WRITERS[arc.kind](deck, arc, points)
+        prefix, lines = WRITERS[arc.kind](deck, arc)
         prefixes[arc.group] = prefix
         writers.append(lines)
     for point in points:

@@ -14,7 +14,8 @@ high and low) move in step, one search each.
 
 from dataclasses import dataclass
 
-from bitcalm.char import decks, grid
+from bitcalm.char import decks, grid, logic
+from bitcalm.char.grid import NANO, PICO
 from bitcalm.char.search import Search, SearchError
 
 INIT = (1e-9, 3e-9)           # initial CLK pulse, rise and fall, after the cell has powered up
@@ -391,9 +392,6 @@ class Flop:
         return self.inputs + ["VGND", "VNB", "VPB", "VPWR"] + self.outputs
 
 
-PICO, NANO = 1e12, 1e9
-
-
 def reduce(cell, corner, loads, results):
     """The Liberty tables of one flop from its groups' figures, in ns, pF, pJ and nW."""
     vdd = corner.vdd
@@ -430,7 +428,7 @@ def reduce(cell, corner, loads, results):
                 if abs(figures["q"] - q * vdd) > LEVEL * vdd:
                     raise SearchError(f"{cell.name}: the leakage run of CLK={clk} D={d} Q={q} ends with "
                                       f"Q at {figures['q']:.3f} V")
-                leakage.append({"when": logic_when({"CLK": clk, "D": d, "Q": q}),
+                leakage.append({"when": logic.when({"CLK": clk, "D": d, "Q": q}),
                                 "value": figures["leakage"] * NANO})
     constraint = {}
     for kind, names in (("setup", ("rise", "fall")), ("hold", ("rise", "fall")), ("width", ("high", "low"))):
@@ -451,6 +449,3 @@ def reduce(cell, corner, loads, results):
                           pin_power("d_clk0", "D", "!CLK"), pin_power("d_clk1", "D", "CLK")],
             "leakage": leakage, "constraints": constraint}
 
-
-def logic_when(state):
-    return "&".join(name if value else f"!{name}" for name, value in state.items())

@@ -5,6 +5,9 @@ import bisect
 SLEWS = (0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507, 1.5)     # ns, the kit's tt points
 REFERENCE = (0.0531, 0.0035)                                     # ns, pF
 CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)                              # ns
+# the tables' units against SI: ns, pF, pJ and nW
+NANO = 1e9
+PICO = 1e12
 
 
 class GridError(Exception):

@@ -18,11 +18,10 @@ from pathlib import Path
 
 from bitcalm import ROOT, corners, library, spice
 from bitcalm.char import decks, flops, grid, kit, logic
+from bitcalm.char.grid import NANO, PICO
 
 OUT = ROOT / "build" / "char"
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
-PICO = 1e12     # J to pJ, F to pF
-NANO = 1e9      # s to ns, W to nW
 
 
 class CharError(Exception):
@@ -154,10 +153,8 @@ def reduce(cell, corner, loads, results):
             if name in figures:
                 charges[arc.pin][edge].append(abs(figures[name]) / vdd * PICO)
         if arc.kind == "delay":
-            found = {edge: table(figures, f"cell_{edge}", slews, loads, NANO) for edge in ("rise", "fall")}
-            found.update({f"{edge}_transition": table(figures, f"{edge}_transition", slews, loads, NANO)
-                          for edge in ("rise", "fall")})
-            found = {f"cell_{key}" if key in ("rise", "fall") else key: value for key, value in found.items()}
+            found = {name: table(figures, name, slews, loads, NANO)
+                     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
             timing.setdefault((arc.output, arc.pin, arc.sense, "combinational"), []).append(found)
             power.append({"output": arc.output, "pin": arc.pin, "when": logic.when(arc.state),
                           "rise": table(figures, "rise_energy", slews, loads, PICO, load_energy),
