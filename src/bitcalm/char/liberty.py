@@ -22,6 +22,14 @@ MAX_TRANSITION = 1.5
 # search's answer sits on that edge. The tables carry this share above it, and the hazard bench
 # excuses captures below the tables.
 WIDTH_GUARD = 0.05
+# table templates: kind, name, variables and the number of points of each index
+TEMPLATES = (
+    ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance"), 7),
+    ("power_lut_template", "energy_template", ("input_transition_time", "total_output_net_capacitance"), 7),
+    ("power_lut_template", "input_energy_template", ("input_transition_time",), 7),
+    ("lu_table_template", "constraint_template", ("related_pin_transition", "constrained_pin_transition"), 3),
+    ("lu_table_template", "width_template", ("related_pin_transition",), 3),
+)
 
 
 class LibertyError(Exception):
@@ -108,33 +116,14 @@ def header(writer, corner, limits):
     writer.attribute("default_operating_conditions", corner.name, True)
     for supply, value in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0), ("VNB", 0)):
         writer.line(f'voltage_map ("{supply}", {number(value)});')
-    placeholder = '"1, 2, 3, 4, 5, 6, 7"'
-    writer.open('lu_table_template ("delay_template")')
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({placeholder});")
-    writer.line(f"index_2 ({placeholder});")
-    writer.close()
-    writer.open('power_lut_template ("energy_template")')
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({placeholder});")
-    writer.line(f"index_2 ({placeholder});")
-    writer.close()
-    writer.open('power_lut_template ("input_energy_template")')
-    writer.attribute("variable_1", "input_transition_time")
-    writer.line(f"index_1 ({placeholder});")
-    writer.close()
-    writer.open('lu_table_template ("constraint_template")')
-    writer.attribute("variable_1", "related_pin_transition")
-    writer.attribute("variable_2", "constrained_pin_transition")
-    writer.line('index_1 ("1, 2, 3");')
-    writer.line('index_2 ("1, 2, 3");')
-    writer.close()
-    writer.open('lu_table_template ("width_template")')
-    writer.attribute("variable_1", "related_pin_transition")
-    writer.line('index_1 ("1, 2, 3");')
-    writer.close()
+    for kind, name, variables, size in TEMPLATES:
+        writer.open(f'{kind} ("{name}")')
+        for index, variable in enumerate(variables, 1):
+            writer.attribute(f"variable_{index}", variable)
+        placeholder = '"' + ", ".join(str(point) for point in range(1, size + 1)) + '"'
+        for index in range(1, len(variables) + 1):
+            writer.line(f"index_{index} ({placeholder});")
+        writer.close()
 
 
 def pg_pins(writer):
