@@ -42,3 +42,13 @@ def test_point_past_index_fails(x, y):
 def test_table_of_wrong_shape_fails(table):
     with pytest.raises(grid.GridError, match="shape"):
         grid.interpolate(INDEX_1, INDEX_2, table, INDEX_1[1], INDEX_2[1])
+
+
+def test_linear_interpolates_one_index_and_fails_past_its_ends():
+    index, values = [0.01, 0.5, 1.5], [0.2, 0.3, 0.5]
+    assert grid.linear(index, values, 1.0) == pytest.approx(0.4)
+    for x in (0.01 - 1e-6, 1.5 + 1e-6):
+        with pytest.raises(grid.GridError):
+            grid.linear(index, values, x)
+    with pytest.raises(grid.GridError, match="shape"):
+        grid.linear(index, values[:2], 1.0)

@@ -39,3 +39,12 @@ def interpolate(index_1, index_2, table, x, y):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
             + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def linear(index, values, x):
+    """Linear interpolation of values[i] at x, for a table of one index."""
+    i = bracket(index, x, "index_1")
+    if len(values) != len(index):
+        raise GridError("the table's shape does not match its index")
+    u = (x - index[i]) / (index[i + 1] - index[i])
+    return (1 - u) * values[i] + u * values[i + 1]

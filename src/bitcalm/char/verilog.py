@@ -65,15 +65,6 @@ def delay(timing, name, where, point=grid.REFERENCE):
         raise VerilogError(f"{where}: {error}") from None
 
 
-def linear(index, values, x):
-    """Linear interpolation of values[i] at x; a target past either end of the index fails."""
-    i = grid.bracket(index, x, "index_1")
-    if len(values) != len(index):
-        raise grid.GridError("the table's shape does not match its index")
-    u = (x - index[i]) / (index[i + 1] - index[i])
-    return (1 - u) * values[i] + u * values[i + 1]
-
-
 def width(timing, name, where):
     """One pulse width table at the reference slew, in ns."""
     table = single(timing, name, where)
@@ -81,7 +72,7 @@ def width(timing, name, where):
         values = rows(table, "values")
         if len(values) != 1:
             raise grid.GridError("the table's shape does not match its index")
-        return linear(rows(table, "index_1")[0], values[0], grid.REFERENCE[0])
+        return grid.linear(rows(table, "index_1")[0], values[0], grid.REFERENCE[0])
     except (VerilogError, grid.GridError) as error:
         raise VerilogError(f"{where}: {error}") from None
 
