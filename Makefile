@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bitcalm.toml
 STAGE := tools/stage
 # kit cells that the studies simulate beside the library's, extracted the same way
-KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
@@ -11,9 +11,9 @@ export PDK ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON
 
-.PHONY: all setup views extract char block test cell edges update clean
+.PHONY: all setup views extract char studies block test cell edges update clean
 
-all: setup views extract char block
+all: setup views extract char studies block
 
 setup:
 	@$(STAGE) setup tools/setup.sh
@@ -27,6 +27,10 @@ extract: views
 # Liberty and Verilog from ngspice runs on the extracted cells, one run a core
 char: extract
 	@$(STAGE) characterisation sh -c '$(PYTHON) -m bitcalm.char.run && $(PYTHON) -m bitcalm.char.liberty && $(PYTHON) -m bitcalm.char.verilog'
+
+# the clock-energy study at every corner, one ngspice run a core
+studies: extract
+	@$(STAGE) studies $(PYTHON) -m bitcalm.studies.clock_energy
 
 # cfgreg16: mapped by Yosys onto the library, then placed and routed by the installed
 # OpenROAD-flow-scripts in its own folder under build/block

@@ -3,7 +3,7 @@ Design review
 
 This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R19 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist. The four cells are characterised at those corners, and the block cfgreg16 is mapped, placed and routed with them. The covering tests and runs that remain are those of the benches, the block simulation and the family stage. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist. The four cells are characterised at those corners, the block cfgreg16 is mapped, placed, routed and simulated with them, and the clock-energy bench runs at every corner. The covering tests and runs that remain are those of the hazard bench, the kit comparison and the family stage. The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -71,7 +71,7 @@ Findings
      - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.
      - The bound is 0.7, which needs CLK wiring under about 0.4 fF, with the arithmetic in the architecture, section Sign-off. Devices are not shrunk for it.
      - The ``gated_over_kit_a0p1`` figure of the clock-energy bench.
-     - Not yet, with the clock-energy bench. The redrawn bcr_dffcg_1 has 0.46 fF of CLK wiring (the first drawn cell 0.41 fF), the sum of the coupling capacitors on CLK in its extracted netlist. Its CLK pin now reaches up beside the ``ckgb`` track so that the router can land on it. ``tests/cases/dffcg_extracted/energy.sp`` gives a CLK pin of 1.34 fF at tt against 2.04 fF for dfxtp_1, charge over swing on the rising edge of a gated cycle, which puts the clock-supply ratio at about 0.65.
+     - Yes. The clock-energy bench prints ``gated_over_kit_a0p1`` at 0.671, 0.661 and 0.659 at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60, and ``signoff run --only spec`` reports the stretch row met at every corner. The CLK pins take 1.34 fF against 2.04 fF for dfxtp_1 at tt, charge over swing on a rising edge with D equal to Q. The redrawn bcr_dffcg_1 has 0.46 fF of CLK wiring, the sum of the coupling capacitors on CLK in its extracted netlist.
    * - R10
      - medium
      - The first order of work put about a dozen deliverables into its first step, and two other steps each held far more than three hours of work.
@@ -83,7 +83,7 @@ Findings
      - With ``eq`` tied low the clock is never gated, yet the CLK pin of bcr_dffcg_1 still loads two gates against six for bcr_dfftg_1, so a clock-supply ratio passes max 0.99 with the gating broken.
      - The binding row is the clock energy ``eclk + epwr``, and a planted fault that ties ``eq`` low must fail it.
      - The ``[[fault]]`` ``dffcg_eq_low`` on ``spec:clock_energy_gated_vs_tg``.
-     - Not yet, with the clock-energy bench.
+     - Yes. ``tests/faults/dffcg_eq_low.patch`` ties the eq gate to VGND in the layout generator, and ``signoff run --only faults`` catches it on ``spec:clock_energy_gated_vs_tg`` with ratios of 1.45 to 1.49 at the three corners, while the clock-supply ratio of the same runs stays at 0.22 to 0.23.
    * - R12
      - medium
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
@@ -120,7 +120,7 @@ Findings
      - On the extracted first drawn cell at tt, 200 cycles at 10 ns, a data change cost about 160 fJ against 40 fJ for bcr_dfftg_1 and 43 fJ for dfxtp_1, so the gated flop cost more than dfxtp_1 above an activity of about 0.38. The keeper contest during the slow rise of ``ckg`` was held to be most of it.
      - The conditional keeper. A stretch row bounds the clock energy against dfxtp_1 at activity 0.5.
      - The clock-energy bench at activity 0.5.
-     - Not yet, with the clock-energy bench. On the extracted redrawn cell (``tests/cases/dffcg_extracted/energy.sp``, 100 cycles) a data change costs 131.5 fJ at tt against 47.1 fJ for dfxtp_1, 2.79 times at every corner, and the cell costs more than dfxtp_1 above an activity of 0.52 to 0.54. The contest is gone, but most of the cost stays (R27).
+     - Yes. The clock-energy bench (200 cycles, kit clkbuf_1 drivers) prints ``total_gated_over_kit_a0p5`` at 0.979, 0.959 and 0.966 at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60, so the stretch row is met at every corner by 2 to 4%. A data change costs bcr_dffcg_1 128.7 fJ at tt against 41.3 fJ for dfxtp_1 and 39.6 fJ for bcr_dfftg_1, and the cell costs more than dfxtp_1 above an activity of 0.52 to 0.53 (extrapolated past 0.5) and more than bcr_dfftg_1 above 0.42 to 0.44. The contest is gone, but most of the cost stays (R27).
    * - R19
      - high
      - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
@@ -174,7 +174,7 @@ Findings
      - The energy per data change is 3.1 times that of dfxtp_1 on the schematic with estimates and 2.79 times on the extracted redrawn cell, against a goal of 1.5 times. Each data change carries a full cycle of ``ckg``, ``ckgb``, ``x`` and the comparator, which the two reference flops count in their cycle with D equal to Q. The schematic with only its own wiring figures is still about twice dfxtp_1, so no sizing in the review meets the goal.
      - The reviewer asked for the goal to be restated, for example as the activity at which the cell costs as much as dfxtp_1 (0.52 to 0.54 on the extracted cell), or as the stretch row at activity 0.5, which the extracted figures meet by arithmetic (about 0.97 times dfxtp_1 at tt).
      - The clock-energy bench at activities 0.1 and 0.5 (R17).
-     - Measured and missed; the goal is for the specification's owner to restate.
+     - Measured and missed; the goal is for the specification's owner to restate. The clock-energy bench gives 128.7 fJ per data change at tt against 41.3 fJ for dfxtp_1, 3.1 times, and 3.1 and 3.0 times at the two ss corners, with the cost of a change taken from activities 0 and 0.5. The stretch row at activity 0.5 is met (R17).
    * - R28
      - medium
      - At ss_n40C_1v60 a low-phase D pulse within a picosecond of a critical width (725.620 ps for Q = 0, 897.917 ps for Q = 1 on the schematic), with CLK then held low, keeps ``ckg`` between VDD/4 and 3VDD/4 for 10 to 32 ns, because the keeper loop's time constant there is 5 to 9 ns. Master and slave are then both partly open and the ``ckgb`` inverter conducts. Q moved by at most 47 mV. On the extracted cell one cut-rise run at ss_n40C_1v60 left ``ckg`` at 0.54 V at the next edge with Q right.
@@ -198,7 +198,7 @@ Findings
      - The gated flop's D pin takes 12.4 to 15.9 fJ per data change against 3.3 to 4.3 fJ for dfxtp_1 (schematic), because D drives the input inverter, the NAND2 and the OAI21 and couples to ``ckg`` and ``ckgb``. The energy rows do not count the D source.
      - State the D load in the kit comparison and the datasheet.
      - The kit comparison and the datasheet.
-     - Not yet, with the kit comparison.
+     - In part. The clock-energy bench prints the D-driver energy of each flop beside its clock energy, a kit buf_1 driving D: 9.3 fJ per data change for bcr_dffcg_1 at tt against 3.1 fJ for dfxtp_1 and 2.7 fJ for bcr_dfftg_1 (README, section Clock-energy study). The kit comparison and the datasheet are not built yet.
 
 Rules for parts not yet built
 -----------------------------

@@ -13,7 +13,7 @@ make        # installs missing packages, draws the cells, writes GDS and LEF, ex
 make test   # runs pytest and the sign-off, then prints the open items
 ```
 
-`make` installs the missing Debian and pinned Python packages of `pyproject.toml`, draws every cell listed in `library.toml` into `build/mag`, writes `build/gds` and `build/lef` with Magic, and extracts each cell with `signoff extract`. It then characterises the extracted cells and writes `build/lib` and `build/verilog`. `make test` prints the wall time of each stage. `make update` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`, which the sign-off's `rebuilt` check holds equal to the built ones. `make edges` regenerates `rules/hd_edges.toml` from the kit.
+`make` installs the missing Debian and pinned Python packages of `pyproject.toml`, draws every cell listed in `library.toml` into `build/mag`, writes `build/gds` and `build/lef` with Magic, and extracts each cell with `signoff extract`. It then characterises the extracted cells, writes `build/lib` and `build/verilog`, runs the clock-energy study and places and routes the block cfgreg16. `make test` prints the wall time of each stage. `make update` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`, which the sign-off's `rebuilt` check holds equal to the built ones. `make edges` regenerates `rules/hd_edges.toml` from the kit.
 
 ## Required tools
 
@@ -61,6 +61,45 @@ Every corner uses the same grids. Input transition has the seven points of the k
 A flop's state cannot be chosen at an operating point, so every flop run starts from zero node voltages and an initial CLK pulse captures the old value of Q. The leakage of each state of CLK, D and Q is read after 1 ms, when floating nodes have settled. Setup, hold and pulse width come from one ngspice process a search that takes each trial from the last result over a pipe, with the two searches of a kind (D rising and falling, or CLK high and low) as two instances in the same runs. The first grid point searches the whole range (setup −1.5 to 4 ns, hold −3 to 3 ns, width 0.01 to 4 ns). Each later point simulates both ends of a bracket of ±32 ps about its neighbour's answer, doubles only a side that does not bracket, and after two doublings searches the whole range again. A range that holds no answer fails the run.
 
 The sign-off's `arcs` check simulates the tables again. It does not simulate `three_state_disable` entries, so the disable times are compared with a hand-built deck in `tests/test_char_decks.py`, and the item stays open as a `tool:` row of `signoff/pending`. The CLK energy of bcr_dffcg_1 with D equal to Q is a rise and a fall of about 2 fJ of opposite sign, whose sum the sign-off passes with a bound too loose to hold it to. The same test holds each of the two edges to a hand-built deck within 10%, and a `tool:` row names the item.
+
+## Clock-energy study
+
+`python -m bitcalm.studies.clock_energy` compares the clock cost of bcr_dffcg_1 with bcr_dfftg_1 and the kit's dfxtp_1, on the extracted netlists of all three and of the kit cells that drive them. `make` runs it at every corner, one ngspice run a core, and `--corner NAME` and `--cycles N` run fewer corners or cycles. The sign-off runs it as the `[[bench]]` `clock_energy` (`signoff/bitcalm.toml`), one corner a run, on its own bcr_dffcg_1 netlist, so that a planted fault in that cell reaches the figures.
+
+Each flop runs at data activities 0, 0.1 and 0.5 as an instance of its own, for 200 cycles of a 10 ns clock after two cycles that set Q to 0. The activity is the share of cycles in which D changes, 1 ns into the CLK low phase and 3 ns before the rising edge. The changes are drawn with a fixed seed, so their count is exact and each flop sees the same pattern. Every instance has three supplies of its own: VPWR of the flop, a kit clkbuf_1 that drives CLK, and a kit buf_1 that drives D. Q drives a kit inv_1. An unloaded clkbuf_1 and an unloaded buf_1 on each activity's pattern give the drivers' own energy. Each supply's charge is read from a capacitor that integrates its current.
+
+| Figure | Meaning |
+|---|---|
+| `cclk_CELL_ff` | charge into the CLK pin over a rising edge at activity 0, over VDD |
+| `eclk_CELL_ACT_fj` | clock-driver supply energy per cycle, less the unloaded driver's |
+| `epwr_CELL_ACT_fj` | VPWR energy per cycle of the flop |
+| `edrv_CELL_ACT_fj` | D-driver supply energy per cycle, less the unloaded driver's on the same pattern |
+| `total_gated_over_tg_a0p1` | `eclk + epwr` of bcr_dffcg_1 over that of bcr_dfftg_1 at activity 0.1 (the binding row) |
+| `gated_over_tg_a0p1`, `gated_over_kit_a0p1` | `eclk` of bcr_dffcg_1 over that of bcr_dfftg_1 and of dfxtp_1 at activity 0.1 |
+| `total_gated_over_kit_a0p1`, `total_gated_over_kit_a0p5` | `eclk + epwr` of bcr_dffcg_1 over that of dfxtp_1 at activities 0.1 and 0.5 |
+| `break_even_gated_vs_tg`, `break_even_gated_vs_kit` | activity at which bcr_dffcg_1 costs as much as the other flop, printed when the lines meet by activity 1 |
+| `cycles` | simulated cycles at each activity |
+
+CELL is `gated`, `tg` or `kit`, and ACT is `a0`, `a0p1` or `a0p5`. The study also prints the 20% to 80% CLK slews at the flops. Q of every instance is read 4.5 ns after each rising edge and must be within 10% of VDD of the value that an ideal flop holds, and it must cross VDD/2 once for each change of D. A missed capture fails the run. Each corner's folder under `build/studies/clock_energy` holds the deck, `figures.json`, `table.md` with the break-even activities (marked interpolated or extrapolated) and `energy.png`, the energy per cycle against activity.
+
+The figures below come from `python -m bitcalm.studies.clock_energy`, the `make` stage, at the commit that added the study (2026-12-20). The sign-off's own run of the bench, on the models of its own header, gave the same ratios within 0.02%.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 |
+|---|---|---|---|
+| `eclk + epwr` at activity 0, bcr_dffcg_1 / bcr_dfftg_1 / dfxtp_1 | 4.6 / 42.2 / 49.8 fJ | 3.4 / 32.8 / 38.3 fJ | 3.6 / 33.5 / 38.4 fJ |
+| the same per change of D, from activities 0 and 0.5 | 128.7 / 39.6 / 41.3 fJ | 96.6 / 28.3 / 31.3 fJ | 98.8 / 30.3 / 32.9 fJ |
+| D driver per change of D | 9.3 / 2.7 / 3.1 fJ | 6.9 / 2.0 / 2.4 fJ | 7.2 / 2.1 / 2.5 fJ |
+| CLK pin capacitance | 1.34 / 6.44 / 2.04 fF | 1.22 / 6.25 / 1.90 fF | 1.28 / 6.33 / 1.99 fF |
+| `total_gated_over_tg_a0p1` (max 0.99) | 0.379 | 0.367 | 0.370 |
+| `gated_over_kit_a0p1` (stretch, max 0.7) | 0.671 | 0.661 | 0.659 |
+| `total_gated_over_kit_a0p1` (stretch, max 0.5) | 0.325 | 0.316 | 0.323 |
+| `total_gated_over_kit_a0p5` (stretch, max 1.0) | 0.979 | 0.959 | 0.966 |
+| break-even against bcr_dfftg_1 (interpolated) | 0.422 | 0.430 | 0.436 |
+| break-even against dfxtp_1 (extrapolated past 0.5) | 0.517 | 0.534 | 0.528 |
+
+A cycle in which D equals Q costs bcr_dffcg_1 about a tenth of either other flop, and a change of D costs it about three times as much. It therefore costs less than bcr_dfftg_1 below an activity of about 0.43 and less than dfxtp_1 below 0.52 to 0.53. The D pin of bcr_dffcg_1 also takes about three times the driver energy of the others, which the clock energy does not count.
+
+`tests/test_clock_energy.py` holds two of the figures to independent sums at every corner. The clkbuf_1 supply of dfxtp_1 at activity 0 matches its CLK pin capacitance times VDD², plus the unloaded driver's energy, within 5% (1.4 to 2.0% in the run above). Its VPWR energy at activity 0 matches the rise and fall CLK energies of the kit's Liberty at the measured slews within 10% (5.1 to 7.8%). With a 1 ns step limit, the supply charges of a 20-cycle run at tt came within 2.1% of a run limited to 20 ps, and the 20% to 80% slews within 15%, which moves the Liberty energy by under 0.2%.
 
 ## Cells
 
