@@ -28,9 +28,10 @@ extract: views
 char: extract
 	@$(STAGE) characterisation sh -c '$(PYTHON) -m bitcalm.char.run && $(PYTHON) -m bitcalm.char.liberty && $(PYTHON) -m bitcalm.char.verilog'
 
-# the clock-energy study at every corner, one ngspice run a core
-studies: extract
-	@$(STAGE) studies $(PYTHON) -m bitcalm.studies.clock_energy
+# the clock-energy and hazard studies at every corner, one ngspice run a core; they read the
+# extracted cells, and the hazard study the Liberty of bcr_dffcg_1
+studies: char
+	@$(STAGE) studies sh -c '$(PYTHON) -m bitcalm.studies.clock_energy && $(PYTHON) -m bitcalm.studies.hazard'
 
 # cfgreg16: mapped by Yosys onto the library, then placed and routed by the installed
 # OpenROAD-flow-scripts in its own folder under build/block

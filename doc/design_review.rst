@@ -3,7 +3,7 @@ Design review
 
 This table holds the findings on the plan of bitcalm-regs, each with its failing case, its fix and the test or run that covers it. Findings R1 to R13 come from the first review of the plan, R14 and R15 from the reviews of the first two changes made to it, and R16, R17 and R19 to R23 from the review after the first cells were drawn, which this project's copy of the table carries as far as its work has reached. Findings R24 to R31 come from the review of the redraw of bcr_dffcg_1 with the conditional keeper. Cases S1 to S3 come from the second review of the plan, which read the plan and the specification and simulated nothing.
 
-At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist. The four cells are characterised at those corners, the block cfgreg16 is mapped, placed, routed and simulated with them, and the clock-energy bench runs at every corner. The covering tests and runs that remain are those of the hazard bench, the kit comparison and the family stage. The Exists column says which part of the order of work brings each one that is missing.
+At present the layout generator and bcr_einvp_1, bcr_mux2_1, bcr_dfftg_1 and bcr_dffcg_1 through the drawn checks (drc, abutment, lvs, pex, lef, original) and ``logic`` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 exist. The four cells are characterised at those corners, the block cfgreg16 is mapped, placed, routed and simulated with them, and the clock-energy and hazard benches run at every corner. The covering tests and runs that remain are those of the kit comparison and the family stage, and the hazard bench's open conditions (R28, R29). The Exists column says which part of the order of work brings each one that is missing.
 
 Findings
 --------
@@ -35,7 +35,7 @@ Findings
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
      - A case whose D moves inside the Liberty setup and hold window is excused from both counts and reported as ``window_cases``.
      - A classifier test on a hand-built waveform with a late pulse inside the window.
-     - Not yet, with the hazard bench.
+     - Yes. ``test_a_late_pulse_inside_the_window_is_a_window_case`` in ``tests/test_hazard.py`` holds it. The window always reaches 1 ps past the edge, because with a negative hold the cell keeps the old value for a D edge just before the clock, which the ideal flop would take; the hazard bench found such cases at every corner. The bench counts 445 to 560 window cases a corner.
    * - R4
      - medium
      - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
@@ -65,7 +65,7 @@ Findings
      - 64 steps over 10 ns are 156 ps apart, wider than the whole tt setup of the kit flop (51 to 103 ps). A setup 150 ps too optimistic, or a hazard 50 to 100 ps wide at a CLK edge, can pass unseen.
      - The fine sweep steps 5 ps across ±300 ps of each CLK edge and across the Liberty window limits, and the bench runs at least 256 cases.
      - The ``cases`` row of the hazard bench.
-     - Not yet, with the hazard bench.
+     - Yes. The bench runs 1824 cases at tt_025C_1v80 and 1884 at each ss corner, with 5 ps steps within 50 ps of the edge and of the window limits. Its missing edges lie up to 25 ps ahead of the Liberty setup at 20 of those points, so the sweep found setup entries that are optimistic by that much (``bitcalm:spec:hazard_missing_edges``).
    * - R9
      - medium
      - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.
@@ -89,7 +89,7 @@ Findings
      - With CLK stopped low and D equal to Q, nothing drives ``ckg``, which drifts to its DC level (0.89 V at tt, 0.75 V at ss) within milliseconds and leaves master and slave half open. A power-up before the clock starts ends in the same state.
      - A keeper from ``ckgb`` back to ``ckg``, now the conditional keeper of R16. A static NOR was rejected because it captures while CLK is low when D returns to Q.
      - The stopped-clock and power-up cases of the hazard bench, and ``logic``.
-     - In part. The conditional keeper is drawn and ``logic`` passes on the extracted cell at all three corners. ``tests/cases/dffcg_extracted/stopped.sp`` and ``powerup.sp`` ran both cases on the extracted cell at all three corners (``reports/dffcg_review.md``): stopped low or high for 1 us, ``ckg`` holds VGND and Q holds. The hazard bench's cases wait for it.
+     - In part. The conditional keeper is drawn and ``logic`` passes on the extracted cell at all three corners. ``tests/cases/dffcg_extracted/stopped.sp`` and ``powerup.sp`` ran both cases on the extracted cell at all three corners (``reports/dffcg_review.md``): stopped low or high for 1 us, ``ckg`` holds VGND and Q holds. The hazard bench runs both stopped-clock cases and power-up at every pair of slews and corner, and none gives a false or missing edge.
    * - R13
      - medium
      - On bcr_einvp_1 with A = 0 and TE falling, Z floats at VDD on a capacitive load and moves 35 mV in 1 us. A 50% disable crossing never comes, so every disable run fails and the tri-state cells get no Liberty.
@@ -126,7 +126,7 @@ Findings
      - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
      - The bracket widens only its failing side and falls back to a cold search of the whole range after two doublings, and a range with no answer fails the run. The hazard sweep is narrowed, and each bench is timed at one corner with a budget a corner.
      - ``tests/test_char_search.py``, and ``reports/ci_times.md`` for each bench and corner.
-     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench is not built yet.
+     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1824 to 1884 cases a corner in about 3 minutes of one core (``reports/ci_times.md``).
    * - R20
      - high
      - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.
@@ -138,13 +138,13 @@ Findings
      - A CLK low phase of 880 ps (ss, −40 C, schematic) lifts ``ckg`` to 1.21 V and Q does not take D, while 900 ps captures. The low-phase-width group counted this as a missing edge with D far outside the window.
      - Cases below the corner's Liberty minimum low pulse width are excused from the missing-edge count but still count false edges and runts, and a test holds that Liberty figure above the simulated threshold.
      - The hazard bench's low-phase group and its classifier test.
-     - In part. The Liberty holds the least CLK low pulse of bcr_dffcg_1 at each corner and CLK slew, found with the 10% criterion of setup and hold, and ``tests/test_char_decks.py`` shows that a low pulse of that width captures at each of the three slews at every corner (``tests/cases/char/dffcg_low_pulse.sp``). The hazard bench is not built yet. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
+     - In part. The Liberty holds the least CLK low pulse of bcr_dffcg_1 at each corner and CLK slew, found with the 10% criterion of setup and hold, and ``tests/test_char_decks.py`` shows that a low pulse of that width captures at each of the three slews at every corner (``tests/cases/char/dffcg_low_pulse.sp``). The hazard bench's low-phase width group excuses 56 to 114 missed captures a corner below that width, and none above it misses; ``test_the_least_low_pulse_just_inside_and_just_past`` holds the classifier's rule. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
    * - R22
      - medium
      - With the conditional keeper, a 650 ps D pulse in the low phase latches ``ckg`` high until the next rising edge, and power-up with CLK low can settle with ``ckg`` high, both correctly, yet the glitch row read them as 50 to 100% excursions.
      - A gated cycle is a CLK low phase after the first rising edge with D equal to Q throughout. High-phase pulses stay in.
      - The classifier test on hand-built waveforms.
-     - Not yet, with the hazard bench. The extracted redrawn cell latches ``ckg`` high after power-up with CLK low and after long low-phase D pulses, and its ``ckg`` peak in gated cycles is 16 to 25 mV (``reports/dffcg_review.md``).
+     - Yes. The classifier tests on hand-built waveforms hold the rule: ``ckg`` before the first edge and in a low phase where D moves is not counted, and after a high-phase pulse it is. The bench's ``ckg_glitch_pct`` is 37.5 to 56.3% at the three corners, all from high-phase D pulses with a 1.5 ns D slew that end 0.2 or 0.3 ns before CLK falls, so that D is still part-way down in the low phase. That row stays open. The other gated low phases stay below 22%.
    * - R23
      - low
      - The bcr_einvp_1 disable time measured as a 10% move can come out negative, because Z moves before TE crosses 50%, and a simulation that checks the internal bus for z at all times then fails at each ``rsel`` change on a correct netlist.
@@ -180,19 +180,19 @@ Findings
      - At ss_n40C_1v60 a low-phase D pulse within a picosecond of a critical width (725.620 ps for Q = 0, 897.917 ps for Q = 1 on the schematic), with CLK then held low, keeps ``ckg`` between VDD/4 and 3VDD/4 for 10 to 32 ns, because the keeper loop's time constant there is 5 to 9 ns. Master and slave are then both partly open and the ``ckgb`` inverter conducts. Q moved by at most 47 mV. On the extracted cell one cut-rise run at ss_n40C_1v60 left ``ckg`` at 0.54 V at the next edge with Q right.
      - Accepted as harmless to Q. The architecture should say that ``ckg`` may stay between the rails for tens of ns after such a pulse; a stronger loop (wider MPK and ``ckgb`` inverter PMOS) would shorten it.
      - The hazard bench's low-phase group, with a bisection of the pulse width at ss_n40C_1v60.
-     - Not yet, with the hazard bench. ``tests/cases/dffcg_keeper_review/hang.sp`` holds the bisection on the schematic.
+     - In part. The low-phase group runs pulses of 0.6, 0.65, 0.7, 0.75, 0.8 and 0.9 ns about the critical widths, with no false or missing edge at any corner. The bench does not bisect the width, so ``ckg`` left between the rails is not looked for; ``tests/cases/dffcg_keeper_review/hang.sp`` holds the bisection on the schematic.
    * - R29
      - medium
      - A CLK high phase of 250 ps (Q rising) or 350 ps (Q falling) at both ss corners misses the capture without a runt, while 300 / 400 ps capture (schematic). The plan names only a minimum low pulse.
      - The flop characterisation writes the minimum high pulse to Liberty too, and the hazard bench gets a high-phase width group.
      - The characteriser's pulse-width search and the hazard bench.
-     - Not yet, with the flop characterisation and the hazard bench.
+     - In part. The Liberty carries the minimum high pulse (``min_pulse_width`` rise constraint). The hazard bench has no high-phase width group yet.
    * - R30
      - low
      - In the low-phase D-pulse cases the storage nodes move by 80 to 110 mV (``m1``) and up to 160 mV (``s1``), against "under 3 mV" in the architecture, and ``m1`` swings rail to rail when a pulse latches ``ckg``. Q held in all 354 cases, moving at most 50 mV.
      - The architecture text should be corrected, and the hazard bench's low-phase group judged by Q at 10% of VDD, not by storage-node millivolts.
      - The hazard bench's low-phase group and its classifier test.
-     - Not yet, with the hazard bench.
+     - In part. The bench judges every group by Q crossing VDD/2 and by runts past 10% of VDD, not by storage nodes, and ``test_a_runt_just_inside_and_just_past_the_level`` holds the level. The architecture text is not corrected here.
    * - R31
      - low
      - The gated flop's D pin takes 12.4 to 15.9 fJ per data change against 3.3 to 4.3 fJ for dfxtp_1 (schematic), because D drives the input inverter, the NAND2 and the OAI21 and couples to ``ckg`` and ``ckgb``. The energy rows do not count the D source.
@@ -223,7 +223,7 @@ The second review of the plan found the following cases. Each holds for the plan
      - The hazard bench names no D or CLK slew, so fast edges can pass every row while the cell fails inside its Liberty slew range. With Q = 0, D rising while CLK is high and CLK falling at the 1.5 ns Liberty maximum slew, the two series PMOS turn on slowly and ``ckg`` creeps up. The master conducts once ``ckg`` passes the NMOS threshold, while the slave stays open until ``ckg`` trips the ``ckgb`` inverter. If D passes both latches, Q rises on the falling edge. Then ``eq`` goes high, the pull-up is cut and the keeper returns ``ckg`` low, which completes a false capture.
      - yes
      - Every hazard group must run at the least and greatest Liberty slews of D and CLK in all four combinations. The CLK low-phase pulse width must be swept through the point where ``ckg`` just switches. Failures count in the existing ``false_edges`` and ``missing_edges`` rows.
-     - Not built yet. Kept open by ``bitcalm:spec:hazard_false_edges``, ``bitcalm:spec:hazard_missing_edges``, ``bitcalm:spec:hazard_cases`` and ``bitcalm:spec:hazard_ckg_glitch``. One run on the extracted bcr_dffcg_1 did not show the false capture: with a 1.5 ns CLK fall, and with a 1.5 ns D edge in the low phase, Q stayed below 3.3 mV until the next rising edge at ss and tt (``tests/cases/dffcg_slow_clock_fall_ss.sp`` and ``_tt.sp``). Only the fast D edge with a slow CLK and the slow D with a slow CLK were run, at one low-phase width and one load, so the bench's sweep is still needed.
+     - Built. Every group of the hazard bench runs at CLK and D slews of 0.01 and 1.5 ns in all four pairs, and the low-phase width group sweeps 0.2 to 3.0 ns. No pair gives a false edge at any corner; the missing edges and the ``ckg`` peak keep ``bitcalm:spec:hazard_missing_edges`` and ``bitcalm:spec:hazard_ckg_glitch`` open. One earlier run on the extracted bcr_dffcg_1 did not show the false capture: with a 1.5 ns CLK fall, and with a 1.5 ns D edge in the low phase, Q stayed below 3.3 mV until the next rising edge at ss and tt (``tests/cases/dffcg_slow_clock_fall_ss.sp`` and ``_tt.sp``). Only the fast D edge with a slow CLK and the slow D with a slow CLK were run, at one low-phase width and one load, so the bench's sweep is still needed.
    * - S3
      - In the family block the bcr_ebufn_1 output drivers, enabled by the registered ``roe``, follow the internal readback bus. If the sixteen bcr_einvp_1 enables also include ``roe``, all sixteen are off while ``roe`` is low. The four internal bus nets then float into the bcr_ebufn_1 input inverters, settle near mid-supply and draw static current whenever readback is off, which is nearly always. Logic simulation still sees ``rdata`` as Z and passes, and the energy rows test single flops only.
      - yes. ``tests/cases/floating_bus.sp`` (tt_025C_1v80, 20 ms) puts four disabled extracted bcr_einvp_1 on one net into a kit inv_1. The net settles at 0.89 V within 1 ms and the supply draws 3.9 uA (4.1 uA in the deck's first run, which took ngspice's default of 27 C).

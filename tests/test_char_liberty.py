@@ -140,7 +140,7 @@ def test_flop_constraints_keep_their_tables(flop):
     assert set(kinds) == {"setup_rising", "hold_rising"}
     hold = kinds["hold_rising"].get_group("fall_constraint")
     assert hold.get_array("index_1").tolist() == [list(grid.CONSTRAINT_SLEWS)]
-    assert hold.get_array("values")[2][1] == pytest.approx(-0.121)
+    assert hold.get_array("values")[2][1] == pytest.approx(-0.121 * (1 - liberty.CONSTRAINT_GUARD))
     width = flop.get_group("pin", "CLK").get_group("timing")
     assert width["timing_type"] == "min_pulse_width"
     assert width.get_group("fall_constraint").get_array("values").tolist()[0] == pytest.approx(

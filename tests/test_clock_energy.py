@@ -8,7 +8,7 @@ import pytest
 
 from bitcalm import ROOT, corners, spice
 from bitcalm.char import grid, kit
-from bitcalm.studies import clock_energy as ce
+from bitcalm.studies import clock_energy as ce, waves
 
 RUNS = ROOT / "build" / "studies" / "clock_energy"
 CORNERS = [corner.name for corner in corners.load()]
@@ -109,7 +109,7 @@ def test_q_just_inside_and_just_past_the_level_at_a_strobe(offset, missed):
 def test_a_waveform_that_ends_before_the_window_fails():
     window = ce.Window(10)
     times, values = [0.0, window.cycle(5)], [0.0, 0.0]
-    with pytest.raises(ce.StudyError, match="no waveform at"):
+    with pytest.raises(waves.WaveError, match="no waveform at"):
         ce.missed_captures(times, values, [], window, VDD)
 
 
@@ -124,13 +124,13 @@ def test_a_waveform_that_ends_before_the_window_fails():
 def test_a_garbled_or_truncated_waveform_file_fails(tmp_path, text, match):
     path = tmp_path / "q.txt"
     path.write_text(text)
-    with pytest.raises(ce.StudyError, match=match):
-        ce.read_waveforms(path)
+    with pytest.raises(waves.WaveError, match=match):
+        waves.read(path)
 
 
 def test_a_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(ce.StudyError, match="no such file"):
-        ce.read_waveforms(tmp_path / "q.txt")
+    with pytest.raises(waves.WaveError, match="no such file"):
+        waves.read(tmp_path / "q.txt")
 
 
 def test_a_waveform_file_without_an_instance_fails(tmp_path):

@@ -18,8 +18,8 @@ module bcr_dffcg_1 (
         Q <= D;
     specify
         (posedge CLK => (Q +: D)) = (0.394, 0.520);
-        $setuphold(posedge CLK, posedge D, 0.477, -0.026);
-        $setuphold(posedge CLK, negedge D, 0.615, -0.006);
+        $setuphold(posedge CLK, posedge D, 0.501, -0.025);
+        $setuphold(posedge CLK, negedge D, 0.646, -0.005);
         $width(posedge CLK, 0.169);
         $width(negedge CLK, 0.476);
     endspecify

@@ -18,8 +18,8 @@ module bcr_dfftg_1 (
         Q <= D;
     specify
         (posedge CLK => (Q +: D)) = (0.306, 0.228);
-        $setuphold(posedge CLK, posedge D, 0.129, -0.015);
-        $setuphold(posedge CLK, negedge D, 0.247, -0.072);
+        $setuphold(posedge CLK, posedge D, 0.136, -0.014);
+        $setuphold(posedge CLK, negedge D, 0.260, -0.068);
         $width(posedge CLK, 0.206);
         $width(negedge CLK, 0.321);
     endspecify

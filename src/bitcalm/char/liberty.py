@@ -22,6 +22,10 @@ MAX_TRANSITION = 1.5
 # search's answer sits on that edge. The tables carry this share above it, and the hazard bench
 # excuses captures below the tables.
 WIDTH_GUARD = 0.05
+# Setup and hold sit on a cliff too: the hazard bench found D edges up to 25 ps (2.5%) ahead of
+# the search's setup that the clock edge did not capture, so both limits carry this share of
+# margin, outwards from the window.
+CONSTRAINT_GUARD = 0.05
 # table templates: kind, name, variables and the number of points of each index
 TEMPLATES = (
     ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance"), 7),
@@ -198,8 +202,9 @@ def flop_group(writer, entry, tables):
         writer.open("timing ()")
         writer.attribute("related_pin", "CLK", True)
         writer.attribute("timing_type", f"{kind}_rising")
-        writer.table("rise_constraint", "constraint_template", constraint, constraint, limits[kind]["rise"])
-        writer.table("fall_constraint", "constraint_template", constraint, constraint, limits[kind]["fall"])
+        for edge, name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+            rows = [[value + CONSTRAINT_GUARD * abs(value) for value in row] for row in limits[kind][edge]]
+            writer.table(name, "constraint_template", constraint, constraint, rows)
         writer.close()
     writer.close()
     writer.open('pin ("Q")')

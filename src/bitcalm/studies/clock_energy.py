@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bitcalm import ROOT, corners, spice
+from bitcalm.studies import waves
 
 OUT = ROOT / "build" / "studies" / "clock_energy"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -215,83 +216,22 @@ def deck(header, netlists, patterns, window, vdd):
 
 # captures
 
-def read_waveforms(path):
-    """Time and the named columns of an ngspice wrdata file written with one time scale and
-    vector names."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file") from None
-    lines = text.splitlines()
-    if not lines:
-        raise StudyError(f"{path}: empty")
-    header = lines[0].split()
-    if len(header) < 2 or header[0] != "time":
-        raise StudyError(f"{path}: the first line names no time column")
-    columns = {column: [] for column in header}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise StudyError(f"{path}, line {number}: {len(fields)} fields, {len(header)} expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise StudyError(f"{path}, line {number}: not a number: {line.strip()}") from None
-        for column, value in zip(header, values):
-            columns[column].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(b < a for a, b in zip(times, times[1:])):
-        raise StudyError(f"{path}: time does not rise")
-    return columns
-
-
-def value_at(times, values, t):
-    if t < times[0] or t > times[-1]:
-        raise StudyError(f"no waveform at {t:.4g} s (it covers {times[0]:.4g} to {times[-1]:.4g} s)")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    t0, t1 = times[low], times[high]
-    if t1 == t0:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (t - t0) / (t1 - t0)
-
-
-def crossings(times, values, level, start, stop):
-    """How often the waveform crosses level between start and stop."""
-    count = 0
-    above = None
-    for t, v in zip(times, values):
-        if t < start or t > stop:
-            continue
-        now = v > level
-        if above is not None and now != above:
-            count += 1
-        above = now
-    return count
-
-
 def missed_captures(times, values, flagged, window, vdd):
     """The window cycles at whose strobe Q is not within LEVEL of the value that an ideal flop
     holds, and a note when Q crosses VDD/2 more often than D changed."""
     misses = []
     for k, bit in enumerate(expected(flagged, window.cycles)):
-        seen = value_at(times, values, window.cycle(k) + STROBE)
+        seen = waves.value_at(times, values, window.cycle(k) + STROBE)
         if abs(seen - bit * vdd) > LEVEL * vdd:
             misses.append(f"cycle {k}: Q = {seen:.3f} V where {bit} was captured")
-    count = crossings(times, values, vdd / 2, window.start, window.stop)
+    count = len(waves.crossings(times, values, vdd / 2, window.start, window.stop))
     if count != len(flagged):
         misses.append(f"Q crosses VDD/2 {count} times for {len(flagged)} changes of D")
     return misses
 
 
 def check_captures(path, patterns, window, vdd):
-    columns = read_waveforms(path)
+    columns = waves.read(path)
     problems = []
     for each in instances():
         column = f"v(q_{each})"
@@ -506,7 +446,7 @@ def main(argv=None):
     def one(setup):
         try:
             return run(setup, args.cycles), None
-        except (StudyError, spice.SpiceError, corners.CornerError) as error:
+        except (StudyError, waves.WaveError, spice.SpiceError, corners.CornerError) as error:
             return None, error
 
     failed = 0

@@ -13,7 +13,7 @@ make        # installs missing packages, draws the cells, writes GDS and LEF, ex
 make test   # runs pytest and the sign-off, then prints the open items
 ```
 
-`make` installs the missing Debian and pinned Python packages of `pyproject.toml`, draws every cell listed in `library.toml` into `build/mag`, writes `build/gds` and `build/lef` with Magic, and extracts each cell with `signoff extract`. It then characterises the extracted cells, writes `build/lib` and `build/verilog`, runs the clock-energy study and places and routes the block cfgreg16. `make test` prints the wall time of each stage. `make update` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`, which the sign-off's `rebuilt` check holds equal to the built ones. `make edges` regenerates `rules/hd_edges.toml` from the kit.
+`make` installs the missing Debian and pinned Python packages of `pyproject.toml`, draws every cell listed in `library.toml` into `build/mag`, writes `build/gds` and `build/lef` with Magic, and extracts each cell with `signoff extract`. It then characterises the extracted cells, writes `build/lib` and `build/verilog`, runs the clock-energy and hazard studies and places and routes the block cfgreg16. `make test` prints the wall time of each stage. `make update` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`, which the sign-off's `rebuilt` check holds equal to the built ones. `make edges` regenerates `rules/hd_edges.toml` from the kit.
 
 ## Required tools
 
@@ -100,6 +100,48 @@ The figures below come from `python -m bitcalm.studies.clock_energy`, the `make`
 A cycle in which D equals Q costs bcr_dffcg_1 about a tenth of either other flop, and a change of D costs it about three times as much. It therefore costs less than bcr_dfftg_1 below an activity of about 0.43 and less than dfxtp_1 below 0.52 to 0.53. The D pin of bcr_dffcg_1 also takes about three times the driver energy of the others, which the clock energy does not count.
 
 `tests/test_clock_energy.py` holds two of the figures to independent sums at every corner. The clkbuf_1 supply of dfxtp_1 at activity 0 matches its CLK pin capacitance times VDD², plus the unloaded driver's energy, within 5% (1.4 to 2.0% in the run above). Its VPWR energy at activity 0 matches the rise and fall CLK energies of the kit's Liberty at the measured slews within 10% (5.1 to 7.8%). With a 1 ns step limit, the supply charges of a 20-cycle run at tt came within 2.1% of a run limited to 20 ps, and the 20% to 80% slews within 15%, which moves the Liberty energy by under 0.2%.
+
+## Hazard study
+
+`python -m bitcalm.studies.hazard` drives the extracted bcr_dffcg_1 through a sequence of timing cases and compares Q with an ideal rising-edge flop that samples D at each CLK 50% crossing. `make` runs it at every corner, one ngspice run for each pair of CLK and D slews (0.01 and 1.5 ns, the least and greatest of the Liberty grid), and the sign-off runs it as the `[[bench]]` `hazard`, one corner a run, on its own netlist of the cell. Each run starts from the operating point with CLK low and holds one instance with 5 fF on Q. The clock period is 10 ns, and slow edges are straight ramps that turn back at the same slope where two edges come closer than the ramp, as the characteriser's narrow pulses do.
+
+| Group | Cases at each pair of slews |
+|---|---|
+| power-up | D rises, falls and rises with CLK low, then the clock starts |
+| fine sweep | a D edge every 5 ps within 50 ps of the rising CLK edge and of the Liberty setup and hold limits, and every 20 ps within 300 ps of the rising and of the falling edge, both directions |
+| coarse sweep | a D edge at 64 offsets across the clock period, both directions |
+| high-phase pulses | six D pulses inside the high phase, with Q at 0 and at 1 |
+| low-phase pulses | fourteen D pulses that end in the low phase, three of them starting in the high phase, with Q at 0 and at 1 (widths from 0.2 to 2.5 ns) |
+| low-phase width | D changes in the high phase, then a low phase of 0.2 to 3.0 ns in 0.1 ns steps, both directions |
+| stopped clock | CLK held low, or held high, for 1 us with D equal to Q, then a D edge, both directions |
+
+A case whose D edge lies inside the Liberty window of a rising edge, from the setup before it to the hold after it, is a window case and counts neither a false nor a missing edge. The window always reaches 1 ps past the edge itself, where the ideal flop samples D, so a negative hold does not leave the edge outside it. A missed capture after a low phase shorter than the Liberty minimum low pulse is excused from the missing count, and its false edges and runts still count. A gated low phase is one after the first rising edge of the run in which D equals Q throughout, with no edge of either on its boundary.
+
+| Figure | Meaning |
+|---|---|
+| `false_edges` | outside window cases, Q crossings that no rising edge with D different from Q accounts for, and excursions of Q past 10% of VDD that return |
+| `missing_edges` | outside window cases, rising edges with D different from Q after which Q has not taken D by the next falling edge |
+| `cases` | cases simulated at all four pairs of slews |
+| `window_cases` | cases with a D edge inside the window |
+| `ckg_glitch_pct` | highest `ckg` in a gated low phase, as a share of VDD |
+| `low_width_excused` | missed captures excused by a short low phase |
+
+Each corner's folder under `build/studies/hazard` holds one folder a pair of slews with its deck and waveforms, `cases.csv` with every case and what Q and `ckg` did in it, and `table.md` with the figures, the Liberty limits used and every case that counted an edge, was excused or carried the highest `ckg`.
+
+The run of `make` at the commit that added the study (2026-12-20) gave these figures.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 |
+|---|---|---|---|
+| `cases` (min 256) | 1824 | 1884 | 1884 |
+| `window_cases` | 445 | 560 | 541 |
+| `false_edges` (max 0) | 0 | 0 | 0 |
+| `missing_edges` (max 0) | 12 | 4 | 4 |
+| `ckg_glitch_pct` (max 30) | 37.5 | 56.3 | 50.9 |
+| `low_width_excused` | 56 | 114 | 87 |
+
+Every missing edge is a D edge up to 25 ps ahead of the Liberty setup at that pair of slews, after which the rising edge does not capture; the next edge does. Those setup entries are therefore optimistic by up to 25 ps. The highest `ckg` comes from high-phase D pulses with Q = 0, a 1.5 ns D slew and a 0.01 ns CLK slew that end 0.2 or 0.3 ns before CLK falls, which leave D part-way down at the fall. Q does not move in those cases. Both rows stay open in `signoff/pending`.
+
+The bench uses `reltol=1e-4`. At the default tolerance a D edge 20 ps ahead of the setup limit failed to capture in a short run, while a run limited to 20 ps steps captured it, as the characteriser's search did.
 
 ## Cells
 
