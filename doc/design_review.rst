@@ -35,7 +35,7 @@ Findings
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
      - A case whose D moves inside the Liberty setup and hold window is excused from both counts and reported as ``window_cases``.
      - A classifier test on a hand-built waveform with a late pulse inside the window.
-     - Yes. ``test_a_late_pulse_inside_the_window_is_a_window_case`` in ``tests/test_hazard.py`` holds it. The window always reaches 1 ps past the edge, because with a negative hold the cell keeps the old value for a D edge just before the clock, which the ideal flop would take; the hazard bench found such cases at every corner. The bench counts 445 to 560 window cases a corner.
+     - Yes. ``test_a_late_pulse_inside_the_window_is_a_window_case`` in ``tests/test_hazard.py`` holds it. The window always reaches 1 ps past the edge, because with a negative hold the cell keeps the old value for a D edge just before the clock, which the ideal flop would take; the hazard bench found such cases at every corner. The bench counts 480 to 563 window cases a corner.
    * - R4
      - medium
      - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
@@ -65,7 +65,7 @@ Findings
      - 64 steps over 10 ns are 156 ps apart, wider than the whole tt setup of the kit flop (51 to 103 ps). A setup 150 ps too optimistic, or a hazard 50 to 100 ps wide at a CLK edge, can pass unseen.
      - The fine sweep steps 5 ps across ±300 ps of each CLK edge and across the Liberty window limits, and the bench runs at least 256 cases.
      - The ``cases`` row of the hazard bench.
-     - Yes. The bench runs 1824 cases at tt_025C_1v80 and 1884 at each ss corner, with 5 ps steps within 50 ps of the edge and of the window limits. Its missing edges lie up to 25 ps ahead of the Liberty setup at 20 of those points, so the sweep found setup entries that are optimistic by that much (``bitcalm:spec:hazard_missing_edges``).
+     - Yes. The bench runs 1842 to 1884 cases a corner, with 5 ps steps within 50 ps of the edge and of the window limits. On the Liberty as first written, 20 of those points a little ahead of the setup limit missed their capture, up to 25 ps ahead of it, so the sweep found setup entries that were optimistic by that much. The characteriser now writes setup and hold 5% wider, and the bench finds no missing edge at any corner.
    * - R9
      - medium
      - A stretch bound of 0.5 on clock-supply energy against dfxtp_1 cannot be met. The two CLK devices at their least widths load 0.87 fF, and with the 0.46 fF of wiring on the kit pin the ratio is 0.74.

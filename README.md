@@ -54,7 +54,7 @@ Every corner uses the same grids. Input transition has the seven points of the k
 | pin capacitance | charge into the pin over the swing at the reference slew, the largest over side states, for Z with its driver off |
 | leakage | supply power at an operating point, one value an input state |
 | clock to Q (flops) | CLK 50% to Q 50% and Q's transition, over CLK slew and Q load, with D moved at the reference slew long before each edge |
-| setup, hold (flops) | the least separation of D's and CLK's 50% points at which Q takes the new value within 10% of its delay with D far from the edge, over CLK and D slews of 0.01, 0.5 and 1.5 ns at 3.5 fF, by bisection to 1 ps |
+| setup, hold (flops) | the least separation of D's and CLK's 50% points at which Q takes the new value within 10% of its delay with D far from the edge, over CLK and D slews of 0.01, 0.5 and 1.5 ns at 3.5 fF, by bisection to 1 ps, written 5% of its size wider, because the hazard study found D edges up to 25 ps ahead of the search's setup that were not captured |
 | pulse width (flops) | the least 50% width of a CLK high and of a CLK low pulse with the same criterion, over CLK slew, written 5% wider, because a pulse just narrower than the least passing one does not capture at all |
 | CLK and D energy (flops) | CLK toggling with D equal to Q, and D toggling with CLK low and with CLK high, at 3.5 fF |
 
@@ -132,14 +132,14 @@ The run of `make` at the commit that added the study (2026-12-20) gave these fig
 
 | Figure | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 |
 |---|---|---|---|
-| `cases` (min 256) | 1824 | 1884 | 1884 |
-| `window_cases` | 445 | 560 | 541 |
+| `cases` (min 256) | 1863 | 1884 | 1842 |
+| `window_cases` | 480 | 563 | 511 |
 | `false_edges` (max 0) | 0 | 0 | 0 |
-| `missing_edges` (max 0) | 12 | 4 | 4 |
+| `missing_edges` (max 0) | 0 | 0 | 0 |
 | `ckg_glitch_pct` (max 30) | 37.5 | 56.3 | 50.9 |
 | `low_width_excused` | 56 | 114 | 87 |
 
-Every missing edge is a D edge up to 25 ps ahead of the Liberty setup at that pair of slews, after which the rising edge does not capture; the next edge does. Those setup entries are therefore optimistic by up to 25 ps. The highest `ckg` comes from high-phase D pulses with Q = 0, a 1.5 ns D slew and a 0.01 ns CLK slew that end 0.2 or 0.3 ns before CLK falls, which leave D part-way down at the fall. Q does not move in those cases. Both rows stay open in `signoff/pending`.
+The first run, on the Liberty without the setup and hold margin, gave 12, 4 and 4 missing edges. Each was a D edge up to 25 ps ahead of the setup limit of its pair of slews that the rising edge did not capture, and the characteriser now writes both limits 5% wider (section Characterisation). The highest `ckg` comes from high-phase D pulses with Q = 0, a 1.5 ns D slew and a 0.01 ns CLK slew that end 0.2 or 0.3 ns before CLK falls, which leave D part-way down at the fall. Q does not move in those cases. That row stays open in `signoff/pending`.
 
 The bench uses `reltol=1e-4`. At the default tolerance a D edge 20 ps ahead of the setup limit failed to capture in a short run, while a run limited to 20 ps steps captured it, as the characteriser's search did.
 
