@@ -35,7 +35,7 @@ Findings
      - At ss with Q = 0, a D pulse that starts while CLK is high and ends 20 ps before the rising edge leaves the master at 1, so Q rises at an edge where D equals Q. Any flop does this, yet it counted as a false edge.
      - A case whose D moves inside the Liberty setup and hold window is excused from both counts and reported as ``window_cases``.
      - A classifier test on a hand-built waveform with a late pulse inside the window.
-     - Yes. ``test_a_late_pulse_inside_the_window_is_a_window_case`` in ``tests/test_hazard.py`` holds it. The window always reaches 1 ps past the edge, because with a negative hold the cell keeps the old value for a D edge just before the clock, which the ideal flop would take; the hazard bench found such cases at every corner. The bench counts 480 to 563 window cases a corner.
+     - Yes. ``test_a_late_pulse_inside_the_window_is_a_window_case`` in ``tests/test_hazard.py`` holds it. The window always reaches 1 ps past the edge, because with a negative hold the cell keeps the old value for a D edge just before the clock, which the ideal flop would take; the hazard bench found such cases at every corner. The bench counts 479 to 564 window cases a corner.
    * - R4
      - medium
      - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
@@ -138,13 +138,13 @@ Findings
      - A CLK low phase of 880 ps (ss, −40 C, schematic) lifts ``ckg`` to 1.21 V and Q does not take D, while 900 ps captures. The low-phase-width group counted this as a missing edge with D far outside the window.
      - Cases below the corner's Liberty minimum low pulse width are excused from the missing-edge count but still count false edges and runts, and a test holds that Liberty figure above the simulated threshold.
      - The hazard bench's low-phase group and its classifier test.
-     - In part. The Liberty holds the least CLK low pulse of bcr_dffcg_1 at each corner and CLK slew, found with the 10% criterion of setup and hold, and ``tests/test_char_decks.py`` shows that a low pulse of that width captures at each of the three slews at every corner (``tests/cases/char/dffcg_low_pulse.sp``). The hazard bench's low-phase width group excuses 56 to 114 missed captures a corner below that width, and none above it misses; ``test_the_least_low_pulse_just_inside_and_just_past`` holds the classifier's rule. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
+     - In part. The Liberty holds the least CLK low pulse of bcr_dffcg_1 at each corner and CLK slew, found with the 10% criterion of setup and hold, and ``tests/test_char_decks.py`` shows that a low pulse of that width captures at each of the three slews at every corner (``tests/cases/char/dffcg_low_pulse.sp``). The hazard bench's low-phase width group excuses 58 to 117 missed captures a corner below that width, and none above it misses; ``test_the_least_low_pulse_just_inside_and_just_past`` holds the classifier's rule. On the extracted redrawn cell (``tests/cases/dffcg_extracted/slowclk.sp``) the least low phase that captures is 950 / 1000 ps at ss_n40C_1v60 and 750 / 800 ps at ss_100C_1v60 with a 0.1 ns CLK fall, 1750 / 1800 ps at ss_n40C_1v60 with a 1.5 ns fall, and no width gives a false edge or a runt.
    * - R22
      - medium
      - With the conditional keeper, a 650 ps D pulse in the low phase latches ``ckg`` high until the next rising edge, and power-up with CLK low can settle with ``ckg`` high, both correctly, yet the glitch row read them as 50 to 100% excursions.
      - A gated cycle is a CLK low phase after the first rising edge with D equal to Q throughout. High-phase pulses stay in.
      - The classifier test on hand-built waveforms.
-     - Yes. The classifier tests on hand-built waveforms hold the rule: ``ckg`` before the first edge and in a low phase where D moves is not counted, and after a high-phase pulse it is. The bench's ``ckg_glitch_pct`` is 37.5 to 56.3% at the three corners, all from high-phase D pulses with a 1.5 ns D slew that end 0.2 or 0.3 ns before CLK falls, so that D is still part-way down in the low phase. That row stays open. The other gated low phases stay below 22%.
+     - Yes. The classifier tests on hand-built waveforms hold the rule: ``ckg`` before the first edge and in a low phase where D moves is not counted, and after a high-phase pulse it is. The bench's ``ckg_glitch_pct`` is 42.7 to 55.9% at the three corners, all from high-phase D pulses with a 1.5 ns D slew that end 0.2 or 0.3 ns before CLK falls, so that D is still part-way down in the low phase. That row stays open. Every gated low phase with a 0.01 ns D slew stays below 4.2% of VDD, and all those over 30% follow a 1.5 ns D slew. A hand-built deck gives 43.9% for the highest case at tt, against 42.7% from the bench.
    * - R23
      - low
      - The bcr_einvp_1 disable time measured as a 10% move can come out negative, because Z moves before TE crosses 50%, and a simulation that checks the internal bus for z at all times then fails at each ``rsel`` change on a correct netlist.

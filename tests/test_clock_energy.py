@@ -113,26 +113,6 @@ def test_a_waveform_that_ends_before_the_window_fails():
         ce.missed_captures(times, values, [], window, VDD)
 
 
-@pytest.mark.parametrize("text, match", [
-    ("", "empty"),
-    ("v(q) time\n0 0\n", "names no time column"),
-    ("time v(q)\n0 0\n1e-9 0 1\n", "3 fields, 2 expected"),
-    ("time v(q)\n0 0\n1e-9\n", "1 fields, 2 expected"),
-    ("time v(q)\n0 0\n1e-9 nan?\n", "not a number"),
-    ("time v(q)\n1e-9 0\n0 0\n", "time does not rise"),
-])
-def test_a_garbled_or_truncated_waveform_file_fails(tmp_path, text, match):
-    path = tmp_path / "q.txt"
-    path.write_text(text)
-    with pytest.raises(waves.WaveError, match=match):
-        waves.read(path)
-
-
-def test_a_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(waves.WaveError, match="no such file"):
-        waves.read(tmp_path / "q.txt")
-
-
 def test_a_waveform_file_without_an_instance_fails(tmp_path):
     window = ce.Window(4)
     path = tmp_path / "q.txt"
@@ -231,25 +211,7 @@ def test_lines_that_do_not_meet_by_activity_one_have_no_break_even():
     assert ce.break_even([(0, 5), (0.1, 15), (0.5, 55)], [(0, 5.5), (0.1, 15.5), (0.5, 55.5)]) == (None, "none")
 
 
-# set-up
-
-def test_signoff_environment_sets_the_run(tmp_path):
-    environ = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "/h.spice",
-               "SIGNOFF_NETLIST": "/cells.spice", "SIGNOFF_DIR": str(tmp_path)}
-    setup = ce.from_signoff(environ)
-    assert (setup.corner, setup.vdd, setup.header) == ("tt_025C_1v80", 1.8, ".include /h.spice")
-    assert str(setup.gated) == "/cells.spice"
-
-
-@pytest.mark.parametrize("drop, value, match", [("SIGNOFF_NETLIST", None, "did not set SIGNOFF_NETLIST"),
-                                                (None, "high", "not a number")])
-def test_a_missing_or_garbled_signoff_variable_fails(tmp_path, drop, value, match):
-    environ = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": value or "1.8", "SIGNOFF_HEADER": "/h",
-               "SIGNOFF_NETLIST": "/n", "SIGNOFF_DIR": str(tmp_path)}
-    environ.pop(drop, None)
-    with pytest.raises(ce.StudyError, match=match):
-        ce.from_signoff(environ)
-
+# netlists
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(ce.StudyError, match="no netlist"):

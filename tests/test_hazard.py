@@ -1,12 +1,14 @@
-"""The hazard study's stimulus, Liberty limits and classifier, on hand-built waveforms."""
+"""The hazard study's stimulus, Liberty limits and classifier, on hand-built waveforms, and one
+of its figures against a hand-built deck."""
 
+import csv
 import json
 
 import pytest
 
-from bitcalm import ROOT, corners
+from bitcalm import ROOT, corners, spice
 from bitcalm.char import liberty
-from bitcalm.studies import hazard as hz, waves
+from bitcalm.studies import decks, hazard as hz, waves
 
 NS = 1e-9
 PS = 1e-12
@@ -243,3 +245,21 @@ def test_every_corner_ran_every_case(corner):
     found = json.loads(path.read_text())["figures"]
     assert found["cases"] >= 256
     assert set(json.loads(path.read_text())["seconds"]) == {hz.slews_name(*pair) for pair in hz.PAIRS}
+
+
+def test_the_highest_ckg_at_tt_matches_a_hand_built_deck(tmp_path):
+    """The gated low phase after a slow high-phase D pulse, the case with the highest ckg at
+    tt_025C_1v80, against tests/cases/hazard/ckg_high_pulse.sp, written apart from the bench."""
+    path = RUNS / "tt_025C_1v80" / "cases.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make runs the study")
+    with open(path, newline="") as source:
+        rows = [row for row in csv.DictReader(source)
+                if (row["clk_slew_ns"], row["d_slew_ns"], row["case"])
+                == ("0.01", "1.5", "D pulse +4 to +4.8 ns from the rising edge, Q = 0")]
+    assert len(rows) == 1
+    corner = corners.pick(["tt_025C_1v80"])[0]
+    deck = ROOT / "tests" / "cases" / "hazard" / "ckg_high_pulse.sp"
+    found = spice.parse(decks.run_one(deck, corner, out=tmp_path), ["ckg_pct", "q_max"])
+    assert found["q_max"] < 0.1 * corner.vdd
+    assert float(rows[0]["ckg_peak_pct"]) == pytest.approx(found["ckg_pct"], rel=0.05)

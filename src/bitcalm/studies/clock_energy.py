@@ -25,7 +25,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bitcalm import ROOT, corners, spice
-from bitcalm.studies import waves
+from bitcalm.studies import runs, waves
+from bitcalm.studies.runs import StudyError
 
 OUT = ROOT / "build" / "studies" / "clock_energy"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -56,10 +57,6 @@ METER = 1e-12
 METER_LEAK = 1e10
 MAX_STEP = 1 * NANO
 OPTIONS = ".option klu"
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -356,15 +353,6 @@ def plot(found, corner, path):
 
 # runs
 
-@dataclass
-class Setup:
-    corner: str
-    vdd: float
-    header: str
-    gated: Path
-    folder: Path
-
-
 def netlists(gated):
     found = [Path(gated)] + [EXTRACTED / f"{cell}.spice" for cell in list(FLOPS.values())[1:] + DRIVERS]
     missing = [str(path) for path in found if not path.is_file()]
@@ -376,7 +364,7 @@ def netlists(gated):
 def run(setup, cycles=CYCLES):
     window = Window(cycles)
     patterns = {act: changes(activity, cycles) for act, activity in ACTIVITIES.items()}
-    text = deck(setup.header, netlists(setup.gated), patterns, window, setup.vdd)
+    text = deck(setup.header, netlists(setup.netlist), patterns, window, setup.vdd)
     begun = time.monotonic()
     raw = spice.run(text, setup.folder, raw_names())
     simulated = time.monotonic() - begun
@@ -402,27 +390,6 @@ def run(setup, cycles=CYCLES):
     return found
 
 
-def report(found):
-    return "".join(f"{key} = {value:.6g}\n" for key, value in found.items())
-
-
-def from_signoff(environ):
-    """The setup that `signoff run` gives a command bench."""
-    try:
-        return Setup(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]),
-                     f".include {environ['SIGNOFF_HEADER']}", Path(environ["SIGNOFF_NETLIST"]),
-                     Path(environ["SIGNOFF_DIR"]))
-    except KeyError as error:
-        raise StudyError(f"signoff did not set {error.args[0]}") from None
-    except ValueError:
-        raise StudyError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}") from None
-
-
-def own(corner, out=OUT):
-    return Setup(corner.name, corner.vdd, corner.header(), EXTRACTED / f"{FLOPS['gated']}.spice",
-                 Path(out) / corner.name)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitcalm.studies.clock_energy",
                                      description="Clock energy of the flops against data activity.")
@@ -436,9 +403,10 @@ def main(argv=None):
 
     try:
         if "SIGNOFF_CORNER" in os.environ:
-            setups = [from_signoff(os.environ)]
+            setups = [runs.from_signoff(os.environ)]
         else:
-            setups = [own(corner, args.out) for corner in corners.pick(args.corner)]
+            netlist = EXTRACTED / f"{FLOPS['gated']}.spice"
+            setups = [runs.own(corner, netlist, args.out) for corner in corners.pick(args.corner)]
     except (StudyError, corners.CornerError) as error:
         print(f"bitcalm.studies.clock_energy: {error}", file=sys.stderr)
         return 1
@@ -458,7 +426,7 @@ def main(argv=None):
                 failed += 1
                 print(f"bitcalm.studies.clock_energy: {error}", file=sys.stderr)
             else:
-                print(report(found), end="")
+                print(runs.report(found), end="")
     return 1 if failed else 0
 
 

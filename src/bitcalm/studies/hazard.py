@@ -26,7 +26,8 @@ from pathlib import Path
 
 from bitcalm import ROOT, corners, spice
 from bitcalm.char import grid, kit
-from bitcalm.studies import waves
+from bitcalm.studies import runs, waves
+from bitcalm.studies.runs import StudyError
 
 OUT = ROOT / "build" / "studies" / "hazard"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -39,8 +40,11 @@ SLEWS = (0.01, 1.5)            # ns, as the Liberty indexes them
 PERIOD = 10 * NANO
 HALF = PERIOD / 2
 LOAD = 5e-15                 # on Q
+# At the default tolerances a D edge 20 ps ahead of the setup limit missed its capture where a
+# run limited to 20 ps steps took it, and the highest ckg of a gated low phase at tt came out 15%
+# below that of a hand-built deck at 10 ps steps; these tolerances bring both within 3%.
 MAX_STEP = 2 * NANO
-OPTIONS = ".option klu reltol=1e-4"
+OPTIONS = ".option klu reltol=1e-4 trtol=1"
 LEVEL = 0.1                  # a runt is an excursion of Q past this share of VDD that returns
 RESOLUTION = 1 * PICO        # of a crossing time between two points of the waveform
 
@@ -56,10 +60,6 @@ LOW_PULSES = ([(-1.0, 0.5), (-0.5, 1.0), (-2.0, 2.5)]
               + [(0.5, 0.5 + width) for width in (0.2, 0.4, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.5, 2.5)])
 LOW_WIDTHS = [round(0.2 + 0.1 * k, 1) for k in range(29)]      # 0.2 to 3.0 ns
 STOPPED = 1000 * NANO
-
-
-class StudyError(Exception):
-    pass
 
 
 # stimulus
@@ -462,23 +462,13 @@ def deck(header, netlist, seq, clock_full, data_full, vdd):
     return "\n".join(lines) + "\n"
 
 
-@dataclass
-class Setup:
-    corner: str
-    vdd: float
-    header: str
-    netlist: Path
-    liberty: Path
-    folder: Path
-
-
 def slews_name(clock_slew, data_slew):
     return f"clk{clock_slew:g}_d{data_slew:g}"
 
 
 def run_pair(setup, clock_slew, data_slew):
     """The cases of one pair of slews: (case, verdict) pairs and the run's seconds."""
-    window = limits(setup.liberty, clock_slew, data_slew)
+    window = limits(liberty(setup.corner), clock_slew, data_slew)
     seq = sequence(window)
     folder = setup.folder / slews_name(clock_slew, data_slew)
     text = deck(setup.header, setup.netlist, seq, ramp_time(clock_slew), ramp_time(data_slew), setup.vdd)
@@ -577,26 +567,8 @@ def finish(setup, results, seconds, windows):
 PAIRS = [(clock_slew, data_slew) for clock_slew in SLEWS for data_slew in SLEWS]
 
 
-def from_signoff(environ):
-    try:
-        corner = environ["SIGNOFF_CORNER"]
-        return Setup(corner, float(environ["SIGNOFF_VDD"]), f".include {environ['SIGNOFF_HEADER']}",
-                     Path(environ["SIGNOFF_NETLIST"]), Path(str(LIBERTY).format(corner=corner)),
-                     Path(environ["SIGNOFF_DIR"]))
-    except KeyError as error:
-        raise StudyError(f"signoff did not set {error.args[0]}") from None
-    except ValueError:
-        raise StudyError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}") from None
-
-
-def own(corner, out=OUT):
-    return Setup(corner.name, corner.vdd, corner.header(), EXTRACTED / f"{CELL}.spice",
-                 Path(str(LIBERTY).format(corner=corner.name)), Path(out) / corner.name)
-
-
-def report(found):
-    return "".join(f"{key} = {value:.6g}\n" if isinstance(value, float) else f"{key} = {value}\n"
-                   for key, value in found.items())
+def liberty(corner):
+    return Path(str(LIBERTY).format(corner=corner))
 
 
 def main(argv=None):
@@ -609,11 +581,12 @@ def main(argv=None):
 
     try:
         if "SIGNOFF_CORNER" in os.environ:
-            setups = [from_signoff(os.environ)]
+            setups = [runs.from_signoff(os.environ)]
         else:
-            setups = [own(corner, args.out) for corner in corners.pick(args.corner)]
+            netlist = EXTRACTED / f"{CELL}.spice"
+            setups = [runs.own(corner, netlist, args.out) for corner in corners.pick(args.corner)]
         for setup in setups:
-            for path in (setup.netlist, setup.liberty):
+            for path in (setup.netlist, liberty(setup.corner)):
                 if not path.is_file():
                     raise StudyError(f"no {path} (make writes it)")
     except (StudyError, corners.CornerError) as error:
@@ -653,7 +626,7 @@ def main(argv=None):
         if "ckg_glitch_pct" not in found:
             print(f"bitcalm.studies.hazard: {setup.corner}: no gated low phase in any case, so "
                   "ckg_glitch_pct is not printed", file=sys.stderr)
-        print(report(found), end="")
+        print(runs.report(found), end="")
     return 1 if failed else 0
 
 
