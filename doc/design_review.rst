@@ -41,7 +41,7 @@ Findings
      - The cut-Q fault runs the hazard bench on the patched layout, but an unlabelled ``ckg`` cannot be probed, so the run crashes instead of failing. Without a ``build``, the judged copy also kept the unpatched GDS.
      - The generator places plain labels on ``ckg``, ``ckgb``, ``eq`` and ``x``, and every ``[[fault]]`` entry has a ``build`` that regenerates the patched cell.
      - A test that the ``.mag`` carries the labels, and ``signoff run --only faults``.
-     - In part. ``test_dffcg_1_carries_plain_labels_on_its_inner_clock_nets`` checks the four labels in the generated ``.mag``, and ``signoff run --only faults`` rebuilds and rejects the ckg contact fault through its ``build``. The cut-Q fault that probes ``ckg`` comes with the hazard bench.
+     - In part. ``test_dffcg_1_carries_plain_labels_on_its_inner_clock_nets`` checks the four labels in the generated ``.mag``, and ``signoff run --only faults`` rebuilds and rejects the ckg contact fault through its ``build``. The cut-Q fault's hazard entry rebuilds the cell, runs the hazard bench on it, which probes ``ckg``, at all three corners and is caught on ``spec:hazard_missing_edges`` with 866 to 1358 missing edges a corner, against none on the drawn cell.
    * - R5
      - medium
      - The family block gave bcr_mux2i_1 no role and nothing mapped ``$_NMUX_``, so ``routed`` fails once bcr_mux2i_1 is in the library.
@@ -126,7 +126,7 @@ Findings
      - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
      - The bracket widens only its failing side and falls back to a cold search of the whole range after two doublings, and a range with no answer fails the run. The hazard sweep is narrowed, and each bench is timed at one corner with a budget a corner.
      - ``tests/test_char_search.py``, and ``reports/ci_times.md`` for each bench and corner.
-     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1824 to 1884 cases a corner in about 3 minutes of one core (``reports/ci_times.md``).
+     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1842 to 1884 cases a corner in four ngspice runs, about 51 s each on an idle core and 60 to 84 s with eight runs on eight cores (``reports/ci_times.md``).
    * - R20
      - high
      - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.
