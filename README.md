@@ -128,7 +128,7 @@ A case whose D edge lies inside the Liberty window of a rising edge, from the se
 
 Each corner's folder under `build/studies/hazard` holds one folder a pair of slews with its deck and waveforms, `cases.csv` with every case and what Q and `ckg` did in it, and `table.md` with the figures, the Liberty limits used and every case that counted an edge, was excused or carried the highest `ckg`.
 
-The run of `make` at the commit that added the study (2026-12-20) gave these figures.
+`python -m bitcalm.studies.hazard`, the `make` stage, gave these figures at the commit that set its tolerances (2026-12-20).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 |
 |---|---|---|---|
@@ -139,7 +139,7 @@ The run of `make` at the commit that added the study (2026-12-20) gave these fig
 | `ckg_glitch_pct` (max 30) | 42.7 | 55.9 | 51.0 |
 | `low_width_excused` | 58 | 117 | 88 |
 
-The first run, on the Liberty without the setup and hold margin, gave 12, 4 and 4 missing edges. Each was a D edge up to 25 ps ahead of the setup limit of its pair of slews that the rising edge did not capture, and the characteriser now writes both limits 5% wider (section Characterisation). The highest `ckg` comes from high-phase D pulses with Q = 0, a 1.5 ns D slew and a 0.01 ns CLK slew that end 0.2 or 0.3 ns before CLK falls, which leave D part-way down at the fall. Q does not move in those cases. That row stays open in `signoff/pending`.
+The first runs, on the Liberty without the setup and hold margin and at the default `trtol`, gave 12, 4 and 4 missing edges. Each was a D edge up to 25 ps ahead of the setup limit of its pair of slews that the rising edge did not capture, and the characteriser now writes both limits 5% wider (section Characterisation). The highest `ckg` comes from high-phase D pulses with Q = 0, a 1.5 ns D slew and a 0.01 ns CLK slew that end 0.2 or 0.3 ns before CLK falls, which leave D part-way down at the fall. Q does not move in those cases. That row stays open in `signoff/pending`.
 
 The bench uses `reltol=1e-4` and `trtol=1`. At the default tolerances a D edge 20 ps ahead of the setup limit failed to capture in a short run, while a run limited to 20 ps steps captured it, as the characteriser's search did, and the highest `ckg` at tt came out 15% low. `tests/test_hazard.py` holds that highest `ckg` within 5% of a hand-built deck with 10 ps steps (`tests/cases/hazard/ckg_high_pulse.sp`, 43.9% of VDD).
 
