@@ -31,3 +31,16 @@ def test_own_runs_go_to_a_folder_a_corner(tmp_path):
 
 def test_report_writes_counts_as_integers_and_the_rest_to_six_digits():
     assert runs.report({"cases": 1863, "ratio": 0.37893361}) == "cases = 1863\nratio = 0.378934\n"
+
+
+def test_the_signoff_place_comes_before_our_own(tmp_path):
+    environ = {"SIGNOFF_CORNER": "ss_100C_1v60", "SIGNOFF_VDD": "1.6", "SIGNOFF_HEADER": "/h",
+               "SIGNOFF_NETLIST": "/n", "SIGNOFF_DIR": str(tmp_path)}
+    assert [place.corner for place in runs.places(environ, None, "/x", tmp_path)] == ["ss_100C_1v60"]
+    assert [place.corner for place in runs.places({}, None, "/x", tmp_path)] == [
+        corner.name for corner in corners.load()]
+
+
+def test_a_corner_not_in_the_table_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="no corner nokit"):
+        runs.places({}, ["nokit"], "/x", tmp_path)

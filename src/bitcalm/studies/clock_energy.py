@@ -402,11 +402,7 @@ def main(argv=None):
         parser.error("--cycles must be at least 1")
 
     try:
-        if "SIGNOFF_CORNER" in os.environ:
-            setups = [runs.from_signoff(os.environ)]
-        else:
-            netlist = EXTRACTED / f"{FLOPS['gated']}.spice"
-            setups = [runs.own(corner, netlist, args.out) for corner in corners.pick(args.corner)]
+        setups = runs.places(os.environ, args.corner, EXTRACTED / f"{FLOPS['gated']}.spice", args.out)
     except (StudyError, corners.CornerError) as error:
         print(f"bitcalm.studies.clock_energy: {error}", file=sys.stderr)
         return 1

@@ -580,11 +580,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if "SIGNOFF_CORNER" in os.environ:
-            setups = [runs.from_signoff(os.environ)]
-        else:
-            netlist = EXTRACTED / f"{CELL}.spice"
-            setups = [runs.own(corner, netlist, args.out) for corner in corners.pick(args.corner)]
+        setups = runs.places(os.environ, args.corner, EXTRACTED / f"{CELL}.spice", args.out)
         for setup in setups:
             for path in (setup.netlist, liberty(setup.corner)):
                 if not path.is_file():

@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from bitcalm import corners
+
 
 class StudyError(Exception):
     pass
@@ -33,6 +35,14 @@ def from_signoff(environ):
 def own(corner, netlist, out):
     """A run of our own at a corner of the table, in out/CORNER."""
     return Place(corner.name, corner.vdd, corner.header(), Path(netlist), Path(out) / corner.name)
+
+
+def places(environ, names, netlist, out):
+    """The sign-off's one place where it runs the study, else one of our own at each corner
+    named (every corner for None)."""
+    if "SIGNOFF_CORNER" in environ:
+        return [from_signoff(environ)]
+    return [own(corner, netlist, out) for corner in corners.pick(names)]
 
 
 def report(found):
