@@ -169,10 +169,10 @@ bcr_dffcg_1 takes 27 sites against the 24 that its plan set. The transmission-ga
 | cells added by the flow | 28 tap cells, 21 timing-repair buffers (clkdlybuf4s50_1, for hold), 3 clock buffers and 1 clock inverter |
 | core area | 2275.9 um² (49.2 by 46.2 um) |
 | utilisation | 43.6% after synthesis, 56.7% routed |
-| worst setup slack, 10 ns clock | 6.37 ns at tt_025C_1v80 (the flow's report), 5.27 ns at ss_100C_1v60, 4.64 ns at ss_n40C_1v60 |
-| worst hold slack | 0.67 ns at tt_025C_1v80, 1.16 ns at ss_100C_1v60, 1.27 ns at ss_n40C_1v60 |
+| worst setup slack, 10 ns clock | 6.33 ns at tt_025C_1v80 (the flow's report), 5.22 ns at ss_100C_1v60, 4.57 ns at ss_n40C_1v60 |
+| worst hold slack | 0.67 ns at tt_025C_1v80, 1.15 ns at ss_100C_1v60, 1.27 ns at ss_n40C_1v60 |
 
-The figures come from the `make block` run on 2026-12-20 that the sign-off's `routed` check judged, and its reports in `build/block` (`reports/.../6_finish.rpt`, `logs/.../6_report.json` and `slow_corner.rpt`). `signoff run --only routed` passes: the block uses every row cell as now drawn, and its GDS is clean in DRC and LVS. `signoff run --early` on the placed database (`3_place.odb`) ends with `SIGNOFF ERROR: --early takes a block's .odb, .def or synthesised .v file` for this configuration, so that item stands as a `tool:` row of `signoff/pending`.
+The slack figures come from the clean-clone `.ci/run` at commit "Choose a study's places in one function", on the Liberty with the 5% setup and hold margin; the run before that margin gave 6.37, 5.27 and 4.64 ns of setup slack. The other figures come from the `make block` run on 2026-12-20 that the sign-off's `routed` check judged, and its reports in `build/block` (`reports/.../6_finish.rpt`, `logs/.../6_report.json` and `slow_corner.rpt`). `signoff run --only routed` passes: the block uses every row cell as now drawn, and its GDS is clean in DRC and LVS. `signoff run --early` on the placed database (`3_place.odb`) ends with `SIGNOFF ERROR: --early takes a block's .odb, .def or synthesised .v file` for this configuration, so that item stands as a `tool:` row of `signoff/pending`.
 
 ### Simulation
 
