@@ -39,7 +39,7 @@ def test_d_source_changes_one_ns_into_each_flagged_cycle():
     text = ce.d_source([1, 3], window)
     start = window.cycle(1) + ce.CHANGE
     assert text.startswith("pwl(0 0 ")
-    assert f"{start:.9g} {{0*vdd}} {start + ce.EDGE:.9g} {{1*vdd}}" in text
+    assert f"{start:.12g} {{0*vdd}} {start + ce.EDGE:.12g} {{1*vdd}}" in text
     assert text.count("*vdd}") == 4
 
 

@@ -263,3 +263,8 @@ def test_the_highest_ckg_at_tt_matches_a_hand_built_deck(tmp_path):
     found = spice.parse(decks.run_one(deck, corner, out=tmp_path), ["ckg_pct", "q_max"])
     assert found["q_max"] < 0.1 * corner.vdd
     assert float(rows[0]["ckg_peak_pct"]) == pytest.approx(found["ckg_pct"], rel=0.05)
+
+
+def test_a_ramp_is_the_liberty_slew_over_its_thresholds():
+    ramp = hz.thresholds(ROOT / "lib" / "bitcalm_tt_025C_1v80.lib").ramp
+    assert ramp(1.5 * NS) == pytest.approx(2.5 * NS)

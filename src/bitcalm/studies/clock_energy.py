@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bitcalm import ROOT, corners, spice
+from bitcalm.char import flops
 from bitcalm.studies import runs, waves
 from bitcalm.studies.runs import StudyError
 
@@ -99,14 +100,14 @@ def expected(flagged, cycles):
 
 
 def d_source(flagged, window):
-    points = ["0 0"]
+    points = [(0, 0)]
     level = 0
     for k in flagged:
         t = window.cycle(k) + CHANGE
-        points.append(f"{t:.9g} {{{level}*vdd}}")
+        points.append((t, f"{{{level}*vdd}}"))
         level ^= 1
-        points.append(f"{t + EDGE:.9g} {{{level}*vdd}}")
-    return "pwl(" + " ".join(points) + ")"
+        points.append((t + EDGE, f"{{{level}*vdd}}"))
+    return flops.pwl(points)
 
 
 def name(flop, act):

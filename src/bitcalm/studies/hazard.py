@@ -64,11 +64,6 @@ STOPPED = 1000 * NANO
 
 # stimulus
 
-def ramp_time(slew):
-    """0 to 100% time (s) of a straight ramp whose 20 to 80% time is slew (ns)."""
-    return slew * NANO / 0.6
-
-
 def pwl_points(crossings, start, full):
     """(time, share of VDD) corners of a signal that starts at level start (0 or 1) and crosses
     50% at each of crossings in turn, on ramps of 0 to 100% time full. Two crossings closer than
@@ -307,6 +302,14 @@ def limits(path, clock_slew, data_slew):
                   low=at("CLK", "min_pulse_width", "fall_constraint"))
 
 
+def thresholds(path):
+    """The slew thresholds and derate of our Liberty, which turn a slew into a ramp."""
+    try:
+        return kit.thresholds(kit.read(path, [CELL]))
+    except kit.KitError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
 # classifier
 
 @dataclass
@@ -469,9 +472,10 @@ def slews_name(clock_slew, data_slew):
 def run_pair(setup, clock_slew, data_slew):
     """The cases of one pair of slews: (case, verdict) pairs and the run's seconds."""
     window = limits(liberty(setup.corner), clock_slew, data_slew)
+    ramp = thresholds(liberty(setup.corner)).ramp
     seq = sequence(window)
     folder = setup.folder / slews_name(clock_slew, data_slew)
-    text = deck(setup.header, setup.netlist, seq, ramp_time(clock_slew), ramp_time(data_slew), setup.vdd)
+    text = deck(setup.header, setup.netlist, seq, ramp(clock_slew * NANO), ramp(data_slew * NANO), setup.vdd)
     begun = time.monotonic()
     spice.run(text, folder, ["done"])
     simulated = time.monotonic() - begun
