@@ -126,25 +126,110 @@ def numbers_at(group, name, index):
     return float(tables[0].get_array("values")[0][index])
 
 
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
-def test_dffcg_least_low_pulse_captures_at_every_slew(corner_name, tmp_path):
-    """The hazard bench excuses captures below the Liberty's least CLK low pulse, so a pulse of
-    that width must capture at each of the table's slews, at every corner."""
+def least_widths(corner_name):
+    """The least CLK high and low pulses of bcr_dffcg_1 in a committed Liberty, in ns, at the
+    three CLK slews of its table."""
     library = parse_liberty((ROOT / "lib" / f"bitcalm_{corner_name}.lib").read_text())
     pin = library.get_group("cell", "bcr_dffcg_1").get_group("pin", "CLK")
-    widths = [group for group in pin.get_groups("timing") if str(group["timing_type"]) == "min_pulse_width"]
-    assert len(widths) == 1
-    low = widths[0].get_group("fall_constraint")
-    assert [round(value, 4) for value in low.get_array("index_1")[0]] == [0.01, 0.5, 1.5]
-    values = [float(value) for value in low.get_array("values")[0]]
-    text = (CASES / "dffcg_low_pulse.sp").read_text()
-    line = ".param w0=1n w1=1n w2=1n"
+    groups = [group for group in pin.get_groups("timing") if str(group["timing_type"]) == "min_pulse_width"]
+    assert len(groups) == 1
+    widths = {}
+    for level, name in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        found = groups[0].get_group(name)
+        assert [round(value, 4) for value in found.get_array("index_1")[0]] == [0.01, 0.5, 1.5]
+        widths[level] = [float(value) for value in found.get_array("values")[0]]
+    return widths
+
+
+def low_misses(found, vdd):
+    return [f"slew {k}: the low pulse does not capture 1" for k in range(3)
+            if not (found[f"start{k}"] < 0.1 * vdd and found[f"end{k}"] > 0.9 * vdd)]
+
+
+EDGE = 12e-9                  # the rising 50% point under test in dffcg_pulse_width.sp
+PULSES = [f"{kind}{k}{value}" for kind in "rhl" for k in range(3) for value in (0, 1)]
+
+
+def pulse_misses(found, vdd):
+    """The instances of dffcg_pulse_width.sp that do not capture by the characteriser's rule: Q
+    starts within 10% of VDD of the old value, ends within 10% of the new one, and crosses VDD/2
+    within 1.1 times the delay of the wide clock at the same slew and value."""
+    misses = []
+    for name in PULSES:
+        kind, k, value = name[0], name[1], int(name[2])
+        new, old = value * vdd, (1 - value) * vdd
+        if abs(found[f"s{name}"] - old) > 0.1 * vdd:
+            misses.append(f"{name}: Q starts at {found[f's{name}']:.3f} V")
+        if abs(found[f"e{name}"] - new) > 0.1 * vdd:
+            misses.append(f"{name}: Q ends at {found[f'e{name}']:.3f} V")
+        if found[f"t{name}"] < EDGE:
+            misses.append(f"{name}: Q does not cross VDD/2 after the edge")
+        elif kind != "r":
+            delay, wide = found[f"t{name}"] - EDGE, found[f"tr{k}{value}"] - EDGE
+            if delay > 1.1 * wide:
+                misses.append(f"{name}: Q crosses VDD/2 {delay * 1e12:.0f} ps after the edge, "
+                              f"against {wide * 1e12:.0f} ps after a wide pulse")
+    return misses
+
+
+PULSE_DECKS = {
+    "dffcg_low_pulse.sp": (lambda widths: {f"w{k}": value for k, value in enumerate(widths["low"])},
+                           [f"{name}{k}" for name in ("start", "end") for k in range(3)], low_misses),
+    "dffcg_pulse_width.sp": (lambda widths: {f"{level[0]}{k}": value for level in ("high", "low")
+                                             for k, value in enumerate(widths[level])},
+                             [f"{figure}{name}" for figure in "tse" for name in PULSES], pulse_misses),
+}
+LISTED_MISS = pytest.mark.xfail(strict=True, reason="own:char:bcr_dffcg_1/min_pulse_width in signoff/pending: "
+                                "the width search captures D = 1 alone")
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
+@pytest.mark.parametrize("deck", ["dffcg_low_pulse.sp", pytest.param("dffcg_pulse_width.sp", marks=LISTED_MISS)])
+def test_dffcg_least_pulses_capture_at_every_slew(deck, corner_name, tmp_path):
+    """CLK pulses of the Liberty's least widths must capture at each of the table's slews, at
+    every corner. The hazard bench excuses captures below the least low pulse, and the low-pulse
+    deck holds that figure; the pulse-width deck holds both pulses with D = 0 and D = 1."""
+    params, expect, misses = PULSE_DECKS[deck]
+    values = params(least_widths(corner_name))
+    text = (CASES / deck).read_text()
+    line = ".param " + " ".join(f"{name}=1n" for name in values)
     assert line in text
-    deck = tmp_path / "dffcg_low_pulse.sp"
-    deck.write_text(text.replace(line, ".param " + " ".join(f"w{k}={value}n" for k, value in enumerate(values))))
+    path = tmp_path / deck
+    path.write_text(text.replace(line, ".param " + " ".join(f"{name}={value}n" for name, value in values.items())))
     corner = corners.pick([corner_name])[0]
-    expect = [f"{name}{k}" for name in ("start", "end") for k in range(3)]
-    found = spice.parse(decks.run_one(deck, corner, out=tmp_path / "run"), expect)
-    for k in range(3):
-        assert found[f"start{k}"] < 0.1 * corner.vdd
-        assert found[f"end{k}"] > 0.9 * corner.vdd, f"slew {k}: a low pulse of {values[k]} ns does not capture"
+    found = spice.parse(decks.run_one(path, corner, out=tmp_path / "run"), expect)
+    assert misses(found, corner.vdd) == []
+
+
+def captured(vdd=1.8):
+    """Figures of dffcg_pulse_width.sp in which every instance captures 400 ps after the edge."""
+    found = {}
+    for name in PULSES:
+        value = int(name[2])
+        found |= {f"t{name}": EDGE + 400e-12, f"s{name}": (1 - value) * vdd, f"e{name}": value * vdd}
+    return found
+
+
+def test_every_pulse_that_captures_passes():
+    assert pulse_misses(captured(), 1.8) == []
+
+
+@pytest.mark.parametrize("figure, value, missed", [
+    ("eh00", 0.179, False), ("eh00", 0.181, True), ("el11", 1.621, False), ("el11", 1.619, True),
+    ("sh21", 0.179, False), ("sh21", 1.619, True), ("th10", EDGE + 439e-12, False), ("th10", EDGE + 441e-12, True),
+    ("tl20", -1, True), ("tr01", -1, True)])
+def test_a_pulse_just_past_each_limit_misses(figure, value, missed):
+    found = captured() | {figure: value}
+    assert bool(pulse_misses(found, 1.8)) == missed
+
+
+def test_a_slower_wide_clock_lets_a_slower_pulse_pass():
+    found = captured() | {"tr10": EDGE + 500e-12, "th10": EDGE + 549e-12}
+    assert pulse_misses(found, 1.8) == []
+
+
+def test_a_missing_pulse_figure_fails():
+    found = captured()
+    del found["eh20"]
+    with pytest.raises(KeyError):
+        pulse_misses(found, 1.8)
