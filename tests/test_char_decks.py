@@ -179,12 +179,10 @@ PULSE_DECKS = {
                                              for k, value in enumerate(widths[level])},
                              [f"{figure}{name}" for figure in "tse" for name in PULSES], pulse_misses),
 }
-LISTED_MISS = pytest.mark.xfail(strict=True, reason="own:char:bcr_dffcg_1/min_pulse_width in signoff/pending: "
-                                "the width search captures D = 1 alone")
 
 
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
-@pytest.mark.parametrize("deck", ["dffcg_low_pulse.sp", pytest.param("dffcg_pulse_width.sp", marks=LISTED_MISS)])
+@pytest.mark.parametrize("deck", ["dffcg_low_pulse.sp", "dffcg_pulse_width.sp"])
 def test_dffcg_least_pulses_capture_at_every_slew(deck, corner_name, tmp_path):
     """CLK pulses of the Liberty's least widths must capture at each of the table's slews, at
     every corner. The hazard bench excuses captures below the least low pulse, and the low-pulse

@@ -41,6 +41,30 @@ def test_both_width_pulses_rise_at_the_same_point():
     assert edges[0] == pytest.approx(flops.TEST + 0.25 * NS)
 
 
+def test_width_searches_capture_one_or_zero():
+    assert [flops.rises("width", k) for k in range(2)] == [True, True]
+    assert [flops.rises("width", k, captured=0) for k in range(2)] == [False, False]
+    lines, _ = flops.measure_lines("width", [str.lower, str.lower], (0, 0), 1e-8, captured=0)
+    assert sum(" fall=1 " in line for line in lines) == 2 and not any(" rise=1 " in line for line in lines)
+
+
+@pytest.mark.parametrize("ones, zeros, high, low", [
+    ((0.15, 0.45), (0.16, 0.47), 0.16, 0.47),     # the captures of 0 are wider
+    ((0.16, 0.47), (0.15, 0.45), 0.16, 0.47),     # the captures of 1 are wider
+    ((0.16, 0.45), (0.15, 0.47), 0.16, 0.47),     # one of each
+    ((0.15, 0.47), (0.16, 0.45), 0.16, 0.47)])
+def test_each_width_is_the_larger_over_both_captures(ones, zeros, high, low):
+    assert flops.widest(ones, zeros) == {"high": high, "low": low}
+
+
+@pytest.mark.parametrize("ones, zeros", [(None, (0.15, 0.45)), ((0.15, 0.45), (0.16,)),
+                                         ((0.15, float("nan")), (0.16, 0.47)),
+                                         ((0.15, 0.45), ("0.16", 0.47))])
+def test_a_missing_or_garbled_width_fails(ones, zeros):
+    with pytest.raises(SearchError, match="is not a high and a low pulse width"):
+        flops.widest(ones, zeros)
+
+
 def test_search_order_walks_to_neighbours():
     order = flops.search_grid("setup", [1, 2, 3])
     assert order[:4] == [(0, 0), (0, 1), (0, 2), (1, 2)]
@@ -121,3 +145,17 @@ def test_constraints_find_each_instance_edge_at_every_point():
 def test_constraints_fail_when_the_reference_does_not_capture():
     with pytest.raises(SearchError, match="does not capture with the reference separation"):
         flops.constraints(FakeTrials((5 * NS, 0.0)), "setup", [0.01 * NS], Ramp())
+
+
+def test_a_width_trial_that_captures_zero_wants_q_low():
+    corner = type("Corner", (), {"vdd": 1.8})()
+    node = lambda port: port.lower()
+    edge = flops.TEST + 0.05 * NS
+    figures = {"tq0": edge + 0.3 * NS, "qs0": 1.8, "qe0": 0.0, "tq1": edge + 0.4 * NS, "qs1": 1.8, "qe1": 1.8}
+    trials = flops.Trials(FakeSession(figures), "width", [node, node], corner, Limits(), captured=0)
+    (delay, ended), (late, stayed) = trials.run(flops.Trial(0.1 * NS, 0.1 * NS, (1 * NS, 1 * NS)))
+    assert delay == pytest.approx(0.3 * NS) and ended
+    assert late == pytest.approx(0.4 * NS) and not stayed
+    with pytest.raises(SearchError, match="instance 0: Q is at 0.000 V"):
+        flops.Trials(FakeSession(figures | {"qs0": 0.0}), "width", [node, node], corner, Limits(),
+                     captured=0).run(flops.Trial(0.1 * NS, 0.1 * NS, (1 * NS, 1 * NS)))

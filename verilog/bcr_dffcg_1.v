@@ -20,8 +20,8 @@ module bcr_dffcg_1 (
         (posedge CLK => (Q +: D)) = (0.394, 0.520);
         $setuphold(posedge CLK, posedge D, 0.501, -0.025);
         $setuphold(posedge CLK, negedge D, 0.646, -0.005);
-        $width(posedge CLK, 0.169);
-        $width(negedge CLK, 0.476);
+        $width(posedge CLK, 0.184);
+        $width(negedge CLK, 0.517);
     endspecify
 endmodule
 `endcelldefine

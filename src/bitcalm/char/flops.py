@@ -9,9 +9,11 @@ that the slowest figure needs.
 Clock-to-Q and the quiet arcs are batch decks that loop over their points. Setup, hold and pulse
 width are searches: one ngspice process a group takes each trial's separations from the last
 result (bitcalm.spice.Session), and the two instances of a group (D rising and falling, or CLK
-high and low) move in step, one search each.
+high and low) move in step, one search each. Pulse width has a group that captures 1 and one
+that captures 0, and each width is the larger of the two.
 """
 
+import math
 from dataclasses import dataclass
 
 from bitcalm.char import decks, grid, logic
@@ -201,9 +203,10 @@ class Trial:
     separations: tuple     # (rise, fall) for setup and hold; (high, low) for width
 
 
-def search_netlist(cell, corner, limits, kind, netlist):
-    """The netlist of one search kind: two instances whose waveforms are parameters. Returns the
-    netlist and the names of Q and CLK of each instance."""
+def search_netlist(cell, corner, limits, kind, netlist, captured=1):
+    """The netlist of one search kind: two instances whose waveforms are parameters. The width
+    instances capture the value `captured`. Returns the netlist and the names of Q and CLK of
+    each instance."""
     deck = FlopDeck(cell, corner, limits, f"{kind} search", netlist)
     deck.body.append(".param cf=1e-10 df=1e-10 tc=9e-9 p0=0 p1=0 p2=1e-9 p3=1e-9 pk0=0 pk1=0 "
                      "ta0=6e-9 ta1=6e-9 tb0=7e-9 tb1=7e-9")
@@ -223,6 +226,7 @@ def search_netlist(cell, corner, limits, kind, netlist):
             prefix, node = deck.add({"CLK": clock, "D": data})
             nodes.append(node)
     else:
+        new, old = ("{vdd}", "0") if captured else ("0", "{vdd}")
         for k, high in ((0, True), (1, False)):
             if high:
                 clock = pwl(init + [(f"{{ta{k}}}", 0), (f"{{tb{k}}}", f"{{pk{k}}}"),
@@ -230,7 +234,7 @@ def search_netlist(cell, corner, limits, kind, netlist):
             else:
                 clock = pwl(init[:3] + [(f"{{ta{k}}}", "{vdd}"), (f"{{tb{k}}}", f"{{pk{k}}}"),
                                         (f"{{tb{k}+1e-15+p{k}}}", f"{{pk{k}}}"), (f"{{ta{k}+p{k+2}}}", "{vdd}")])
-            prefix, node = deck.add({"CLK": clock, "D": pwl([(0, 0), (D_EARLY, 0), (D_EARLY + FAST, "{vdd}")])})
+            prefix, node = deck.add({"CLK": clock, "D": pwl([(0, old), (D_EARLY, old), (D_EARLY + FAST, new)])})
             nodes.append(node)
     for node in nodes:
         deck.body.append(f"Cq_{node('Q')} {node('Q')} 0 3.5f")
@@ -275,22 +279,22 @@ def trial_lines(kind, trial, vdd, test=TEST):
     return lines, (edge, edge), stop
 
 
-def rises(kind, k):
+def rises(kind, k, captured=1):
     """Whether Q of instance k rises at its measured edge."""
     if kind == "setup":
         return k == 0
     if kind == "hold":
         return k == 1
-    return True
+    return captured == 1
 
 
-def measure_lines(kind, nodes, edges, stop):
+def measure_lines(kind, nodes, edges, stop, captured=1):
     """For each instance: when Q crosses half of VDD towards its new value after TEST, Q at
     TEST (which must still be the old value) and Q at the end."""
     lines, expect = [], []
     for k, node in enumerate(nodes):
         q = node("Q")
-        edge = "rise" if rises(kind, k) else "fall"
+        edge = "rise" if rises(kind, k, captured) else "fall"
         lines += [f"let tq{k} = -1", f"meas tran tq{k} when v({q})=$&half {edge}=1 td={TEST:.6g}",
                   f'echo "bitcalm tq{k} = $&tq{k}"',
                   f"meas tran qs{k} find v({q}) at={TEST:.6g}", f'echo "bitcalm qs{k} = $&qs{k}"',
@@ -302,8 +306,8 @@ def measure_lines(kind, nodes, edges, stop):
 class Trials:
     """Runs trials of one search kind in a session and judges each instance's capture."""
 
-    def __init__(self, session, kind, nodes, corner, limits):
-        self.session, self.kind, self.nodes = session, kind, nodes
+    def __init__(self, session, kind, nodes, corner, limits, captured=1):
+        self.session, self.kind, self.nodes, self.captured = session, kind, nodes, captured
         self.vdd = corner.vdd
         self.limits = limits
         self.count = 0
@@ -313,13 +317,13 @@ class Trials:
         """The delay of Q after each instance's edge (None for no crossing), and whether Q ended
         at its new rail."""
         lines, edges, stop = trial_lines(self.kind, trial, self.vdd)
-        measures, expect = measure_lines(self.kind, self.nodes, edges, stop)
+        measures, expect = measure_lines(self.kind, self.nodes, edges, stop, self.captured)
         run = ["reset", f"tran 1e-12 {stop:.6g} 0 {SEARCH_STEP:.6g} uic"]
         figures = self.session.send(lines + run + measures, expect)
         self.count += 1
         found = []
         for k in range(len(self.nodes)):
-            rail = self.vdd if rises(self.kind, k) else 0.0
+            rail = self.vdd if rises(self.kind, k, self.captured) else 0.0
             old = self.vdd - rail
             if abs(figures[f"qs{k}"] - old) > LEVEL * self.vdd:
                 raise SearchError(f"{self.kind} instance {k}: Q is at {figures[f'qs{k}']:.3f} V when the "
@@ -371,6 +375,16 @@ def constraints(trials, kind, slews, limits, reference=0.0531e-9, say=None, labe
         if say:
             say(f"{kind} {i},{j}: {answers[(i, j)][0] * 1e12:.0f} / {answers[(i, j)][1] * 1e12:.0f} ps")
     return answers
+
+
+def widest(ones, zeros, name="width"):
+    """The least high and low pulse at one point: the larger of the answers (high, low) of the
+    searches that capture 1 and 0."""
+    for answers in (ones, zeros):
+        if (not isinstance(answers, (list, tuple)) or len(answers) != 2
+                or not all(isinstance(answer, (int, float)) and math.isfinite(answer) for answer in answers)):
+            raise SearchError(f"{name}: {answers!r} is not a high and a low pulse width")
+    return {"high": max(ones[0], zeros[0]), "low": max(ones[1], zeros[1])}
 
 
 class Flop:
@@ -431,15 +445,19 @@ def reduce(cell, corner, loads, results):
                 leakage.append({"when": logic.when({"CLK": clk, "D": d, "Q": q}),
                                 "value": figures["leakage"] * NANO})
     constraint = {}
-    for kind, names in (("setup", ("rise", "fall")), ("hold", ("rise", "fall")), ("width", ("high", "low"))):
+    for kind in ("setup", "hold"):
         found = results[kind]
-        if kind == "width":
-            constraint[kind] = {name: [found[f"{i}_None"][k] * NANO for i in range(3)]
-                                for k, name in enumerate(names)}
-        else:
-            constraint[kind] = {name: [[found[f"{i}_{j}"][k] * NANO for j in range(3)] for i in range(3)]
-                                for k, name in enumerate(names)}
+        constraint[kind] = {name: [[found[f"{i}_{j}"][k] * NANO for j in range(3)] for i in range(3)]
+                            for k, name in enumerate(("rise", "fall"))}
         constraint[kind]["trials"] = found["trials"]
+    ones, zeros = results["width_1"], results["width_0"]
+    widths = [widest(ones.get(f"{i}_None"), zeros.get(f"{i}_None"), f"{cell.name} width at point {i}")
+              for i in range(3)]
+    constraint["width"] = {name: [width[name] * NANO for width in widths] for name in ("high", "low")}
+    constraint["width"]["captures"] = {f"{name}_{value}": [found[f"{i}_None"][k] * NANO for i in range(3)]
+                                       for value, found in ((1, ones), (0, zeros))
+                                       for k, name in enumerate(("high", "low"))}
+    constraint["width"]["trials"] = ones["trials"] + zeros["trials"]
     return {"cell": cell.name, "corner": corner.name, "vdd": vdd, "temp": corner.temp,
             "sequential": True, "slews": slews, "loads": loads,
             "constraint_slews": list(grid.CONSTRAINT_SLEWS),

@@ -97,15 +97,17 @@ def flop_jobs(cell, corner, limits, loads, netlist):
     found.append(deck_job(corner, cell, "leakage", deck, figures,
                           {name: found_prefix for name, (found_prefix, *_) in instances.items()}))
     slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS]
-    for kind in ("setup", "hold", "width"):
-        def work(folder, kind=kind):
-            text, nodes = flops.search_netlist(cell, corner, limits, kind, netlist)
+    # pulse width searches a capture of 1 and one of 0 in runs of their own
+    for kind, captured, group in (("setup", 1, "setup"), ("hold", 1, "hold"),
+                                  ("width", 1, "width_1"), ("width", 0, "width_0")):
+        def work(folder, kind=kind, captured=captured, group=group):
+            text, nodes = flops.search_netlist(cell, corner, limits, kind, netlist, captured)
             with spice.Session(text, folder) as session:
-                trials = flops.Trials(session, kind, nodes, corner, limits)
+                trials = flops.Trials(session, kind, nodes, corner, limits, captured)
                 answers = flops.constraints(trials, kind, slews, limits,
-                                            label=f"{cell.name} at {corner.name}: ")
-            return {kind: {f"{i}_{j}": list(value) for (i, j), value in answers.items()} | {"trials": trials.count}}
-        found.append(Job(corner.name, cell.name, kind, work, 10 ** 6))
+                                            label=f"{cell.name} at {corner.name}, {group}: ")
+            return {group: {f"{i}_{j}": list(value) for (i, j), value in answers.items()} | {"trials": trials.count}}
+        found.append(Job(corner.name, cell.name, group, work, 10 ** 6))
     return found
 
 
