@@ -66,7 +66,7 @@ The sign-off's `arcs` check simulates the tables again. It does not simulate `th
 
 `python -m bitcalm.studies.clock_energy` compares the clock cost of bcr_dffcg_1 with bcr_dfftg_1 and the kit's dfxtp_1, on the extracted netlists of all three and of the kit cells that drive them. `make` runs it at every corner, one ngspice run a core, and `--corner NAME` and `--cycles N` run fewer corners or cycles. The sign-off runs it as the `[[bench]]` `clock_energy` (`signoff/bitcalm.toml`), one corner a run, on its own bcr_dffcg_1 netlist, so that a planted fault in that cell reaches the figures.
 
-Each flop runs at data activities 0, 0.1 and 0.5 as an instance of its own, for 200 cycles of a 10 ns clock after two cycles that set Q to 0. The activity is the share of cycles in which D changes, 1 ns into the CLK low phase and 3 ns before the rising edge. The changes are drawn with a fixed seed, so their count is exact and each flop sees the same pattern. Every instance has three supplies of its own: VPWR of the flop, a kit clkbuf_1 that drives CLK, and a kit buf_1 that drives D. Q drives a kit inv_1. An unloaded clkbuf_1 and an unloaded buf_1 on each activity's pattern give the drivers' own energy. Each supply's charge is read from a capacitor that integrates its current.
+Each flop runs at data activities 0, 0.1 and 0.5 as an instance of its own, for 200 cycles of a 10 ns clock after two cycles that set Q to 0. The activity is the share of cycles in which D changes, 2 ns into the CLK low phase and 3 ns before the rising edge. The changes are drawn with a fixed seed, so their count is exact and each flop sees the same pattern. Every instance has three supplies of its own: VPWR of the flop, a kit clkbuf_1 that drives CLK, and a kit buf_1 that drives D. Q drives a kit inv_1. An unloaded clkbuf_1 and an unloaded buf_1 on each activity's pattern give the drivers' own energy. Each supply's charge is read from a capacitor that integrates its current.
 
 | Figure | Meaning |
 |---|---|
