@@ -1,6 +1,7 @@
 """The committed typical-corner Liberty against hand-built decks of the same arcs, run by
 ngspice on the extracted cells. These decks share no code with the characteriser."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -181,22 +182,49 @@ PULSE_DECKS = {
 }
 
 
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
-@pytest.mark.parametrize("deck", ["dffcg_low_pulse.sp", "dffcg_pulse_width.sp"])
-def test_dffcg_least_pulses_capture_at_every_slew(deck, corner_name, tmp_path):
+PULSE_CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
+
+
+@pytest.fixture(scope="module")
+def pulse_runs(tmp_path_factory):
+    """What ngspice printed for each pulse deck at each corner with the Liberty's widths, from
+    runs side by side, one a core."""
+    out = tmp_path_factory.mktemp("pulses")
+
+    def run(pair):
+        deck, corner_name = pair
+        params, _, _ = PULSE_DECKS[deck]
+        values = params(least_widths(corner_name))
+        text = (CASES / deck).read_text()
+        line = ".param " + " ".join(f"{name}=1n" for name in values)
+        if line not in text:
+            return AssertionError(f"{deck} has no line {line!r}")
+        folder = out / corner_name
+        folder.mkdir(exist_ok=True)
+        path = folder / deck
+        path.write_text(text.replace(line, ".param " + " ".join(f"{name}={value}n" for name, value in values.items())))
+        try:
+            return decks.run_one(path, corners.pick([corner_name])[0], out=folder / "run")
+        except Exception as error:
+            return error
+
+    pairs = [(deck, corner_name) for deck in PULSE_DECKS for corner_name in PULSE_CORNERS]
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        return dict(zip(pairs, pool.map(run, pairs)))
+
+
+@pytest.mark.parametrize("corner_name", PULSE_CORNERS)
+@pytest.mark.parametrize("deck", list(PULSE_DECKS))
+def test_dffcg_least_pulses_capture_at_every_slew(deck, corner_name, pulse_runs):
     """CLK pulses of the Liberty's least widths must capture at each of the table's slews, at
     every corner. The hazard bench excuses captures below the least low pulse, and the low-pulse
     deck holds that figure; the pulse-width deck holds both pulses with D = 0 and D = 1."""
-    params, expect, misses = PULSE_DECKS[deck]
-    values = params(least_widths(corner_name))
-    text = (CASES / deck).read_text()
-    line = ".param " + " ".join(f"{name}=1n" for name in values)
-    assert line in text
-    path = tmp_path / deck
-    path.write_text(text.replace(line, ".param " + " ".join(f"{name}={value}n" for name, value in values.items())))
-    corner = corners.pick([corner_name])[0]
-    found = spice.parse(decks.run_one(path, corner, out=tmp_path / "run"), expect)
-    assert misses(found, corner.vdd) == []
+    _, expect, misses = PULSE_DECKS[deck]
+    printed = pulse_runs[(deck, corner_name)]
+    if isinstance(printed, Exception):
+        raise printed
+    found = spice.parse(printed, expect)
+    assert misses(found, corners.pick([corner_name])[0].vdd) == []
 
 
 def captured(vdd=1.8):

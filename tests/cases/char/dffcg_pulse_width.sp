@@ -77,7 +77,7 @@ cl21 ql21 0 3.5f
 * Q before the edge (10.7 ns, before the slowest ramp starts), its VDD/2 crossing towards V after
 * that, or -1, and Q at the end
 .control
-tran 1p 24n 0 10p uic
+tran 1p 18n 0 10p uic
 let half = vdd/2
 foreach n r00 r10 r20 h00 h10 h20 l00 l10 l20
   let t$n = -1
@@ -89,7 +89,7 @@ foreach n r01 r11 r21 h01 h11 h21 l01 l11 l21
 end
 foreach n r00 r10 r20 h00 h10 h20 l00 l10 l20 r01 r11 r21 h01 h11 h21 l01 l11 l21
   meas tran s$n find v(q$n) at=10.7n
-  meas tran e$n find v(q$n) at=23.9n
+  meas tran e$n find v(q$n) at=17.9n
   let found = t$n
   echo "bitcalm t$n = $&found"
   let found = s$n
