@@ -126,7 +126,7 @@ Findings
      - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
      - The bracket widens only its failing side and falls back to a cold search of the whole range after two doublings, and a range with no answer fails the run. The hazard sweep is narrowed, and each bench is timed at one corner with a budget a corner.
      - ``tests/test_char_search.py``, and ``reports/ci_times.md`` for each bench and corner.
-     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points of each captured value, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1842 to 1884 cases a corner in four ngspice runs, about 51 s each on an idle core, and a corner took 164 to 249 s in the CI runs of ``reports/ci_times.md``.
+     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points that capture 1, with 28 to 41 more for those that capture 0, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1842 to 1884 cases a corner in four ngspice runs, about 51 s each on an idle core, and a corner took 164 to 249 s in the CI runs of ``reports/ci_times.md``.
    * - R20
      - high
      - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.

@@ -159,3 +159,27 @@ def test_a_width_trial_that_captures_zero_wants_q_low():
     with pytest.raises(SearchError, match="instance 0: Q is at 0.000 V"):
         flops.Trials(FakeSession(figures | {"qs0": 0.0}), "width", [node, node], corner, Limits(),
                      captured=0).run(flops.Trial(0.1 * NS, 0.1 * NS, (1 * NS, 1 * NS)))
+
+
+class RecordingTrials(FakeTrials):
+    def __init__(self, edges):
+        super().__init__(edges)
+        self.tried = []
+
+    def run(self, trial):
+        self.tried.append(trial.separations)
+        return super().run(trial)
+
+
+def test_each_point_starts_from_the_given_answers():
+    slews = [0.01 * NS, 0.5 * NS, 1.5 * NS]
+    edges = (0.15 * NS, 0.45 * NS)
+    starts = {(i, None): (0.16 * NS, 0.44 * NS) for i in range(3)}
+    trials = RecordingTrials(edges)
+    answers = flops.constraints(trials, "width", slews, Ramp(), starts=starts)
+    # after the reference trial, the first point brackets the start, not the whole range
+    assert trials.tried[1] == pytest.approx((0.16 * NS - 32e-12, 0.44 * NS - 32e-12))
+    assert all(edge <= value <= edge + 1e-12 for found in answers.values() for value, edge in zip(found, edges))
+    cold = FakeTrials(edges)
+    flops.constraints(cold, "width", slews, Ramp())
+    assert trials.count < cold.count

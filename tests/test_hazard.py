@@ -227,7 +227,7 @@ def test_the_fine_sweep_steps_5_ps_about_the_edge_and_the_window_limits():
 def test_limits_read_the_committed_liberty():
     window = hz.limits(ROOT / "lib" / "bitcalm_tt_025C_1v80.lib", 0.01, 0.01)
     assert window.setup_rise == pytest.approx(0.4611206 * (1 + liberty.CONSTRAINT_GUARD) * NS, rel=1e-6)
-    assert window.low == pytest.approx(0.4912288 * NS)
+    assert window.low == pytest.approx(0.4912928 * NS, rel=1e-6)
 
 
 def test_limits_of_a_missing_liberty_fail(tmp_path):

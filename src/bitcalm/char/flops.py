@@ -346,13 +346,16 @@ def search_grid(kind, slews):
     return order
 
 
-def constraints(trials, kind, slews, limits, reference=0.0531e-9, say=None, label=""):
+def constraints(trials, kind, slews, limits, reference=0.0531e-9, say=None, label="", starts=None):
     """The least passing separation of each instance at each grid point, in s, by warm-started
-    searches that share each trial. Returns {(i, j): (first, second)}."""
+    searches that share each trial. Each point starts from the answers of the point before it, or
+    from starts[(i, j)] where starts is given. Returns {(i, j): (first, second)}."""
     low, high = RANGES[kind]
     answers = {}
     warm = [None, None]
     for i, j in search_grid(kind, slews):
+        if starts is not None:
+            warm = list(starts[(i, j)])
         clock_full = limits.ramp(slews[i])
         data_full = limits.ramp(slews[j] if j is not None else reference)
         base = REFERENCE_SEPARATION[kind]

@@ -97,17 +97,29 @@ def flop_jobs(cell, corner, limits, loads, netlist):
     found.append(deck_job(corner, cell, "leakage", deck, figures,
                           {name: found_prefix for name, (found_prefix, *_) in instances.items()}))
     slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS]
-    # pulse width searches a capture of 1 and one of 0 in runs of their own
-    for kind, captured, group in (("setup", 1, "setup"), ("hold", 1, "hold"),
-                                  ("width", 1, "width_1"), ("width", 0, "width_0")):
-        def work(folder, kind=kind, captured=captured, group=group):
-            text, nodes = flops.search_netlist(cell, corner, limits, kind, netlist, captured)
-            with spice.Session(text, folder) as session:
-                trials = flops.Trials(session, kind, nodes, corner, limits, captured)
-                answers = flops.constraints(trials, kind, slews, limits,
-                                            label=f"{cell.name} at {corner.name}, {group}: ")
-            return {group: {f"{i}_{j}": list(value) for (i, j), value in answers.items()} | {"trials": trials.count}}
-        found.append(Job(corner.name, cell.name, group, work, 10 ** 6))
+
+    def search(folder, kind, captured=1, starts=None):
+        text, nodes = flops.search_netlist(cell, corner, limits, kind, netlist, captured)
+        with spice.Session(text, folder) as session:
+            trials = flops.Trials(session, kind, nodes, corner, limits, captured)
+            label = f"{cell.name} at {corner.name}" + (f", capture of {captured}" if kind == "width" else "")
+            answers = flops.constraints(trials, kind, slews, limits, starts=starts, label=label + ": ")
+        return answers, trials.count
+
+    def found_table(answers, count):
+        return {f"{i}_{j}": list(value) for (i, j), value in answers.items()} | {"trials": count}
+
+    for kind in ("setup", "hold"):
+        def work(folder, kind=kind):
+            return {kind: found_table(*search(folder, kind))}
+        found.append(Job(corner.name, cell.name, kind, work, 10 ** 6))
+
+    # each point of the capture of 0 starts from the capture of 1, which lies a few ps away
+    def widths(folder):
+        ones = search(folder / "capture_1", "width")
+        zeros = search(folder / "capture_0", "width", 0, starts=ones[0])
+        return {"width_1": found_table(*ones), "width_0": found_table(*zeros)}
+    found.append(Job(corner.name, cell.name, "width", widths, 10 ** 6))
     return found
 
 

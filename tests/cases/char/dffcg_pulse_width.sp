@@ -77,7 +77,7 @@ cl21 ql21 0 3.5f
 * Q before the edge (10.7 ns, before the slowest ramp starts), its VDD/2 crossing towards V after
 * that, or -1, and Q at the end
 .control
-tran 1p 18n 0 10p uic
+tran 1p 18n 0 20p uic
 let half = vdd/2
 foreach n r00 r10 r20 h00 h10 h20 l00 l10 l20
   let t$n = -1

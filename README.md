@@ -41,7 +41,7 @@ python -m bitcalm.char.liberty [--corner NAME]...
 python -m bitcalm.char.verilog
 ```
 
-`run` writes one deck for each cell, corner and moving input, plus one for the quiet arcs and leakage of each cell, under `build/char/CORNER/CELL/GROUP`. A flop has a deck for clock to Q, one for its quiet arcs and one for leakage, and a search for each of setup and hold and two for pulse width, one capturing 1 and one capturing 0. Each deck loops over its grid points in `.control` with `alterparam` and `reset`, so the models load once a deck. Each arc of a deck is an instance of the cell with its own sources and supply. The decks go to a pool of one ngspice run a core (`-j` sets another count), and the tables of each cell go to `build/char/CORNER/CELL.json`. `liberty` writes `build/lib/bitcalm_CORNER.lib` from them, and `verilog` writes `build/verilog/CELL.v` from the body in `verilog/body` with a `specify` block read from the typical Liberty at the reference point. A path delay that comes out negative is written as 0, and the command says so.
+`run` writes one deck for each cell, corner and moving input, plus one for the quiet arcs and leakage of each cell, under `build/char/CORNER/CELL/GROUP`. A flop has a deck for clock to Q, one for its quiet arcs and one for leakage, and a search for each of setup, hold and pulse width, which searches a capture of 1 and then one of 0. Each deck loops over its grid points in `.control` with `alterparam` and `reset`, so the models load once a deck. Each arc of a deck is an instance of the cell with its own sources and supply. The decks go to a pool of one ngspice run a core (`-j` sets another count), and the tables of each cell go to `build/char/CORNER/CELL.json`. `liberty` writes `build/lib/bitcalm_CORNER.lib` from them, and `verilog` writes `build/verilog/CELL.v` from the body in `verilog/body` with a `specify` block read from the typical Liberty at the reference point. A path delay that comes out negative is written as 0, and the command says so.
 
 Every corner uses the same grids. Input transition has the seven points of the kit's tt tables (0.01 to 1.5 ns), and load has the seven points of the nearest hd cell's tt delay tables, read from the kit's Liberty. The reference point is 0.0531 ns and 3.5 fF. Thresholds, slew thresholds and derate are those of the kit's Liberty header, and inputs are straight ramps.
 
@@ -58,7 +58,7 @@ Every corner uses the same grids. Input transition has the seven points of the k
 | pulse width (flops) | the least 50% width of a CLK high and of a CLK low pulse with the same criterion, the larger over a capture of 0 and a capture of 1, over CLK slew, written 5% wider, because a pulse just narrower than the least passing one does not capture at all |
 | CLK and D energy (flops) | CLK toggling with D equal to Q, and D toggling with CLK low and with CLK high, at 3.5 fF |
 
-A flop's state cannot be chosen at an operating point, so every flop run starts from zero node voltages and an initial CLK pulse captures the old value of Q. The leakage of each state of CLK, D and Q is read after 1 ms, when floating nodes have settled. Setup, hold and pulse width come from one ngspice process a search that takes each trial from the last result over a pipe, with the two searches of a kind (D rising and falling, or a CLK high and a CLK low pulse) as two instances in the same runs. The pulses that capture 1 and those that capture 0 are two such pairs, in runs of their own. The first grid point searches the whole range (setup −1.5 to 4 ns, hold −3 to 3 ns, width 0.01 to 4 ns). Each later point simulates both ends of a bracket of ±32 ps about its neighbour's answer, doubles only a side that does not bracket, and after two doublings searches the whole range again. A range that holds no answer fails the run.
+A flop's state cannot be chosen at an operating point, so every flop run starts from zero node voltages and an initial CLK pulse captures the old value of Q. The leakage of each state of CLK, D and Q is read after 1 ms, when floating nodes have settled. Setup, hold and pulse width come from one ngspice process a search that takes each trial from the last result over a pipe, with the two searches of a kind (D rising and falling, or a CLK high and a CLK low pulse) as two instances in the same runs. The pulses that capture 1 and those that capture 0 are two such pairs, searched one after the other, and each point of the second search starts from the first one's answers. The first grid point searches the whole range (setup −1.5 to 4 ns, hold −3 to 3 ns, width 0.01 to 4 ns). Each later point simulates both ends of a bracket of ±32 ps about its neighbour's answer, doubles only a side that does not bracket, and after two doublings searches the whole range again. A range that holds no answer fails the run.
 
 The sign-off's `arcs` check simulates the tables again. It does not simulate `three_state_disable` entries, so the disable times are compared with a hand-built deck in `tests/test_char_decks.py`, and the item stays open as a `tool:` row of `signoff/pending`. The CLK energy of bcr_dffcg_1 with D equal to Q is a rise and a fall of about 2 fJ of opposite sign, whose sum the sign-off passes with a bound too loose to hold it to. The same test holds each of the two edges to a hand-built deck within 10%, and a `tool:` row names the item.
 
