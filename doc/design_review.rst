@@ -53,7 +53,7 @@ Findings
      - Nine cells at two corners, with 14-step bisection at every setup and hold point, take about 2,390 core-seconds. That is 20 minutes on two cores against a 15-minute line, and CI reaches about 63 minutes.
      - Each bisection after the first starts from its neighbour's answer ±32 ps in 6 steps (about 14 minutes for nine cells), and each stage is timed on two cores. S1 reopens this budget.
      - ``reports/ci_times.md`` from a measured run on this machine and on two cores.
-     - In part. The measured run covers every stage built so far, the block and both benches included. On two cores the characterisation of the four central cells takes 23.3 minutes against its line of 12, and the whole run 48.7 minutes against 60 (``reports/ci_times.md``, on an Intel Xeon; the earlier run on an AMD EPYC took 31.9 and 36.5 minutes without the benches). The clock-energy bench takes 63 to 97 s a corner and the hazard bench 164 to 249 s, over its 4 minutes once, at ss_n40C_1v60 in the two-core studies stage.
+     - In part. The measured run covers every stage built so far, the block and both benches included. On two cores the characterisation of the four central cells takes 28.4 minutes against its line of 12, and the whole run 65.6 minutes against 60, over its line (``reports/ci_times.md``, on an Intel Xeon; the same stages without the capture-of-0 width searches took 48.7 minutes on 2026-12-20). The clock-energy bench takes 111 to 151 s a corner and the hazard bench 206 to 306 s, over its 4 minutes at every corner of the studies stage and at two corners of the two-core sign-off.
    * - R7
      - high
      - With D equal to Q, the CLK energy of bcr_dffcg_1 is a rise of about −2 fJ and a fall of about +2 fJ beside 0.15 fJ of leakage per 10 ns at ss. Liberty and a second simulation can then differ in sign, and no factor of 1.35 makes them agree.
@@ -126,7 +126,7 @@ Findings
      - The hazard bench as first planned is about 2,560 cases a corner, and a warm setup and hold search of ±32 ps rarely holds, because 23 of 24 neighbouring kit setup values differ by more, so CI reaches about 90 minutes.
      - The bracket widens only its failing side and falls back to a cold search of the whole range after two doublings, and a range with no answer fails the run. The hazard sweep is narrowed, and each bench is timed at one corner with a budget a corner.
      - ``tests/test_char_search.py``, and ``reports/ci_times.md`` for each bench and corner.
-     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points that capture 1, with 28 to 41 more for those that capture 0, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1842 to 1884 cases a corner in four ngspice runs, about 51 s each on an idle core, and a corner took 164 to 249 s in the CI runs of ``reports/ci_times.md``.
+     - In part. ``bitcalm.char.search`` is built and tested, and the setup, hold and pulse-width tables of both flops come from it. On the flops the searches took 166 to 176 trials for the nine setup or hold points of a cell at a corner and 53 for the three pulse-width points that capture 1, with 28 to 41 more for those that capture 0, about 19 a point with both edges in step, in the run that wrote the committed Liberty. The hazard bench runs 1842 to 1884 cases a corner in four ngspice runs, about 51 s each on an idle core, and a corner took 206 to 306 s in the CI runs of ``reports/ci_times.md``.
    * - R20
      - high
      - The kit's ss Liberty files index slew from 0.01 to 5 ns, and load grids differ by cell and corner, so taking the kit's grids gave a hazard slew of 5 ns (longer than the half period) and a reference point that differs from cell to cell.
