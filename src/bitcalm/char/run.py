@@ -114,7 +114,7 @@ def flop_jobs(cell, corner, limits, loads, netlist):
             return {kind: found_table(*search(folder, kind))}
         found.append(Job(corner.name, cell.name, kind, work, 10 ** 6))
 
-    # each point of the capture of 0 starts from the capture of 1, which lies a few ps away
+    # each point of the capture of 0 starts from the capture of 1, which lies near it
     def widths(folder):
         ones = search(folder / "capture_1", "width")
         zeros = search(folder / "capture_0", "width", 0, starts=ones[0])
