@@ -1,5 +1,6 @@
-"""The committed typical-corner Liberty against hand-built decks of the same arcs, run by
-ngspice on the extracted cells. These decks share no code with the characteriser."""
+"""The committed Liberty against hand-built decks of the same arcs, run by ngspice on the
+extracted cells: at tt_025C_1v80, and the least CLK pulses of bcr_dffcg_1 at every corner.
+These decks share no code with the characteriser."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
